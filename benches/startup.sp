@@ -6,6 +6,7 @@ rramp ramp vddramp 100
 xbias ib1 ib2 ib3 vddramp 0 bias
 
 * Receiving blocks of the ramped cell, OTAs as followers
+* ib2 also feeds the four diodes that scale OTA2's bias in the second integrator.
 vout1 ib1 load1 0
 vout2 ib2 load2 0
 vout3 ib3 load3 0
@@ -13,6 +14,10 @@ rtop vddramp mid 1meg
 rbottom mid 0 1meg
 xota1 mid out1 out1 load1 vddramp 0 ota
 xota2 mid out2 out2 load2 vddramp 0 ota
+xshare1 load2 load2 0 0 sg13_lv_nmos w=1u l=2u ng=2
+xshare2 load2 load2 0 0 sg13_lv_nmos w=1u l=2u ng=2
+xshare3 load2 load2 0 0 sg13_lv_nmos w=1u l=2u ng=2
+xshare4 load2 load2 0 0 sg13_lv_nmos w=1u l=2u ng=2
 vrefin refin 0 pwl 0 0 10u 0.8
 rrefin refin vrefin 10k
 xrefgen vrefin vref vcm vref vcm load3 vddramp 0 refgen
@@ -28,6 +33,10 @@ rtopwork vddwork midwork 1meg
 rbottomwork midwork 0 1meg
 xotawork1 midwork outwork1 outwork1 held1 vddwork 0 ota
 xotawork2 midwork outwork2 outwork2 held2 vddwork 0 ota
+xsharework1 held2 held2 0 0 sg13_lv_nmos w=1u l=2u ng=2
+xsharework2 held2 held2 0 0 sg13_lv_nmos w=1u l=2u ng=2
+xsharework3 held2 held2 0 0 sg13_lv_nmos w=1u l=2u ng=2
+xsharework4 held2 held2 0 0 sg13_lv_nmos w=1u l=2u ng=2
 vrefwork refwork 0 0.8
 rrefwork refwork vrefwork 10k
 xrefgenwork vrefwork vrefheld vcmheld vrefheld vcmheld held3 vddwork 0 refgen
