@@ -13,19 +13,20 @@ xspare_low_second spare_low_second spare_low_second 0 0 sg13_lv_nmos w=1u l=4u n
 xspare_plain_first spare_plain_first spare_plain_first 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xspare_plain_second spare_plain_second spare_plain_second 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
-* x2 levels, set by the threshold search
-.param x2_lowkick=0.55 x2_plain=0.55
+* x2 levels of the first and second decision, set by the threshold search
+.param first_lowkick=0.5 first_plain=0.5 second_lowkick=0.55 second_plain=0.55
 
 * x2 sources: 20k output resistance and C5 as load
-vx2_low x2_low_source 0 {x2_lowkick}
+* x2 moves while the comparators reset, as the second integrator's output does in phase 2.
+vx2_low x2_low_source 0 pwl(0 {first_lowkick} 2u {first_lowkick} 2.1u {second_lowkick})
 xrx2_low x2_low_source x2_low 0 rhigh w=0.5u l=6.66u m=1 b=0
 xcx2_low x2_low 0 cap_cmim w=18.2u l=18.2u
-vx2_plain x2_plain_source 0 {x2_plain}
+vx2_plain x2_plain_source 0 pwl(0 {first_plain} 2u {first_plain} 2.1u {second_plain})
 xrx2_plain x2_plain_source x2_plain 0 rhigh w=0.5u l=6.66u m=1 b=0
 xcx2_plain x2_plain 0 cap_cmim w=18.2u l=18.2u
 
-* Clock edge at 20 ns through two inverters, one line to both cores
-vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 100n 400n)
+* Two decisions, at 20 ns and 3.92 us, through two inverters, one line to both cores
+vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 1.8u 3.9u)
 rclock clock_source clock_in 1k
 xclock_first_p clock_mid clock_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xclock_first_n clock_mid clock_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -39,23 +40,25 @@ xwire_clk clk 0 cparasitic C=20f
 xcore_low vrefin x2_low clk ib_low q_low qb_low vref_low vcm_low vdd 0 refcore
 xcore_plain vrefin x2_plain clk ib_plain q_plain qb_plain vref_plain vcm_plain vdd 0 refcore_plain
 
-* Next stage on q: one inverter each
-xload_low_p load_low q_low vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_low_n load_low q_low 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
-xload_plain_p load_plain q_plain vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_plain_n load_plain q_plain 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+* Next stage on q: the feedback logic out of reset, outside phase 2, with the wire to it
+xdac_low q_low 0 0 bit_low d1_low d1b_low d0_low d0b_low rstd_low rstdb_low vdd 0 dac
+xwire_q_low q_low 0 cparasitic C=10f
+xdac_plain q_plain 0 0 bit_plain d1_plain d1b_plain d0_plain d0b_plain rstd_plain rstdb_plain vdd 0 dac
+xwire_q_plain q_plain 0 cparasitic C=10f
 
 .save v(clk) v(vcm_low) v(vcm_plain) v(q_low) v(q_plain) v(xcore_low.xcomparator.xs) v(xcore_low.xcomparator.ys)
 + v(xcore_plain.xcomparator.xs) v(xcore_plain.xcomparator.ys)
 
 .control
-tran 0.1n 250n
+tran 1n 4.17u
 
-* Decisions and vcm before the edge
-meas tran level_lowkick find v(q_low) at=100n
-meas tran level_plain find v(q_plain) at=100n
-meas tran baseline_lowkick find v(vcm_low) at=15n
-meas tran baseline_plain find v(vcm_plain) at=15n
+* Both decisions, and vcm before the second edge
+meas tran first_level_lowkick find v(q_low) at=1.5u
+meas tran first_level_plain find v(q_plain) at=1.5u
+meas tran level_lowkick find v(q_low) at=4.1u
+meas tran level_plain find v(q_plain) at=4.1u
+meas tran baseline_lowkick find v(vcm_low) at=3.9u
+meas tran baseline_plain find v(vcm_plain) at=3.9u
 
 * Waveforms for the kickback peaks
 set wr_singlescale
