@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists convert test unit signoff clean
+.PHONY: all netlists convert range crossings test unit signoff clean
 
 all: convert
 
@@ -29,6 +29,14 @@ $(HOME)/.xschem:
 # Simulate the modulator at the typical corner
 convert: netlists
 	signoff sim signoff/gazdel.toml convert --corner tt
+
+# Record the modulator near both ends of the input range, outside CI
+range: netlists
+	$(PYTHON) benches/range.py
+
+# Record each block's shortest bench at the crossings of the corners, outside CI
+crossings: netlists
+	$(PYTHON) benches/crossings.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,6 @@
 # Whole-modulator conversion bench
 
+import math
 import os
 import re
 import resource
@@ -15,9 +16,11 @@ sys.path.insert(0, str(ROOT))
 from gazdel import bitstream, edges  # noqa: E402
 
 PERIOD = 1 / 256e3
-RAMP = 5e-6
-CLOCK_START = 6e-6
-RESET_PERIODS = 4
+RAMP = 10e-6
+CLOCK_START = 11e-6
+SUPPLY_UP = 1.08
+RESET_HOLD = 40e-6
+INPUT = 0.5
 SETTLE_PERIODS = 32
 COUNT_PERIODS = 256
 MAXIMUM_STEP = 200e-9
@@ -31,13 +34,21 @@ ERRORS = re.compile(r"^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|inter
                     r"no such vector|unable to open|op failed", re.I | re.M)
 
 
-def timing():
-    """Reset end, counting window and run length, all tied to the clock's rising edges."""
+def timing(supply):
+    """Reset end, counting window and run length, all tied to the clock's rising edges.
+
+    rst is released in the first phase 1 that starts RESET_HOLD or more after the ramped supply passes SUPPLY_UP.
+    """
+    if not SUPPLY_UP <= supply <= 2 * SUPPLY_UP:
+        raise ValueError(f"a supply of {supply} V never reaches {SUPPLY_UP} V or is no corner of this IP")
+
     def edge(index):
         return CLOCK_START + index * PERIOD
 
-    reset_end = edge(RESET_PERIODS) + PERIOD / 4
-    first = RESET_PERIODS + 1 + SETTLE_PERIODS
+    earliest = RAMP * SUPPLY_UP / supply + RESET_HOLD
+    reset_periods = math.ceil((earliest - CLOCK_START - PERIOD / 4) / PERIOD)
+    reset_end = edge(reset_periods) + PERIOD / 4
+    first = reset_periods + 1 + SETTLE_PERIODS
     start, stop = edge(first), edge(first + COUNT_PERIODS)
     instants = [edge(first + index) + PERIOD / 2 for index in range(COUNT_PERIODS)]
     return reset_end, start, stop, instants, stop + PERIOD / 8
@@ -122,10 +133,11 @@ def edge_times(table, nodes, rise, supply, stop):
     return delays, windows, times
 
 
-def deck_text(header, netlist, reset_end, run_length, markers):
+def deck_text(header, netlist, level, reset_end, run_length, markers):
     title, body = (ROOT / "benches" / "convert.sp").read_text().split("\n", 1)
     body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
-    timing_line = f".param ramp={RAMP:.6g} period={PERIOD:.9g} clockstart={CLOCK_START:.6g} resetend={reset_end:.9g}"
+    timing_line = (f".param ramp={RAMP:.6g} period={PERIOD:.9g} clockstart={CLOCK_START:.6g} "
+                   f"resetend={reset_end:.9g} input={level:.6g}")
     body, count = re.subn(r"(?m)^\.param ramp=.*$", timing_line, body)
     if count != 1:
         raise RuntimeError("benches/convert.sp has no timing line to set")
@@ -154,10 +166,14 @@ def main():
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder, supply = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+        level = float(os.environ.get("SIGNOFF_VIN", INPUT))
+        if not 0 <= level <= 0.8:
+            raise ValueError(f"vin = {level} V lies outside the input range")
+        reset_end, start, stop, instants, run_length = timing(supply)
     except (KeyError, ValueError) as error:
-        print(f"convert: the sign-off environment lacks {error}")
+        print(f"convert: the sign-off environment lacks or garbles {error}")
         return 1
-    reset_end, start, stop, instants, run_length = timing()
+    print(f"convert: vin = {level:.4g} V, rst released at {reset_end * 1e6:.2f} us, counting from {start * 1e6:.2f} us")
 
     try:
         # Find the clock generator's edges at this corner
@@ -179,7 +195,7 @@ def main():
 
         # Run the modulator
         deck = folder / "convert.sp"
-        deck.write_text(deck_text(header, netlist, reset_end, run_length, markers))
+        deck.write_text(deck_text(header, netlist, level, reset_end, run_length, markers))
         print(f"convert: simulating {run_length * 1e6:.1f} us in {folder}", flush=True)
         log, run_cpu = run_ngspice(deck, folder)
     except (RuntimeError, ValueError) as error:
@@ -199,8 +215,13 @@ def main():
         bits = bitstream.sample_bits(times, columns["v(bitout)"], instants, supply)
         density = bitstream.ones_density(bits)
         power = bitstream.average_power(times, -columns["vsupply#branch"], supply, start, stop)
-        x1_low, x1_high = bitstream.value_range(times, columns["v(xgazdel.x1)"], start, stop)
-        x2_low, x2_high = bitstream.value_range(times, columns["v(xgazdel.x2)"], start, stop)
+        swings = {}
+        for name in ("x1", "x2"):
+            wave = columns[f"v(xgazdel.{name})"]
+            swings[name] = bitstream.value_range(times, wave, start, stop)
+            for phase, offset in (("phase1", PERIOD / 2), ("phase2", PERIOD)):
+                ends = [instant - PERIOD / 2 + offset for instant in instants]
+                swings[f"{name}_{phase}"] = bitstream.sampled_range(times, wave, ends)
     except ValueError as error:
         print(f"convert: {error}")
         return 1
@@ -209,10 +230,9 @@ def main():
     print(f"convert: {int(bits.sum())} ones in {len(bits)} periods")
     print(f"ones_density = {density:.6f}")
     print(f"power_uw = {power * 1e6:.4f}")
-    print(f"x1_min = {x1_low:.4f}")
-    print(f"x1_max = {x1_high:.4f}")
-    print(f"x2_min = {x2_low:.4f}")
-    print(f"x2_max = {x2_high:.4f}")
+    for key, (low, high) in swings.items():
+        print(f"{key}_min = {low:.4f}")
+        print(f"{key}_max = {high:.4f}")
     print(f"cpu_s = {edge_cpu + run_cpu:.1f}")
     return 0
 

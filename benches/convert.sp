@@ -1,18 +1,18 @@
-Gazdel conversion of a 0.5 V input
+Gazdel conversion of a DC input
 
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/refcore.spice
 .include ../spice/gazdel.spice
 
-* Supply ramp, clock start and end of reset
-.param ramp=5u period=3.90625u clockstart=6u resetend=22.6016u
+* Supply ramp, clock start, end of reset and input level
+.param ramp=10u period=3.90625u clockstart=11u resetend=50.7656u input=0.5
 
 * Supply
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 
 * Sensor input and reference through their source impedances
-vinput input 0 0.5
+vinput input 0 {input}
 rinput input vin 10k
 cinput vin 0 1p
 vreference reference 0 0.8

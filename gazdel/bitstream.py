@@ -82,6 +82,19 @@ def value_range(times, values, start, stop):
     return float(chosen.min()), float(chosen.max())
 
 
+def sampled_range(times, values, instants):
+    """Lowest and highest value at the given instants, interpolated between samples."""
+    times, values, instants = map(np.asarray, (times, values, instants))
+    if instants.size == 0:
+        raise ValueError("no sampling instants")
+    if instants.min() < times[0] or instants.max() > times[-1]:
+        raise ValueError("a sampling instant is outside the data")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("the times do not rise")
+    levels = np.interp(instants, times, values)
+    return float(levels.min()), float(levels.max())
+
+
 def drop_repeated_times(columns):
     """The columns without rows whose time equals the next row's, as ngspice writes at some breakpoints."""
     times = np.asarray(columns["time"])

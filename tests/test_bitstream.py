@@ -125,6 +125,24 @@ def test_value_range_rejects_times_that_do_not_rise():
         bitstream.value_range(np.array([0.0, 2e-6, 1e-6, 3e-6]), np.zeros(4), 0, 3e-6)
 
 
+def test_sampled_range_reads_only_the_instants():
+    print("sample a triangle at two instants, away from its peak")
+    times = [0.0, 1.0, 2.0]
+    values = [0.2, 0.9, 0.4]
+    assert bitstream.sampled_range(times, values, [0.5, 1.5]) == pytest.approx((0.55, 0.65))
+    assert bitstream.sampled_range(times, values, [1.5, 0.5]) == pytest.approx((0.55, 0.65))
+
+
+def test_sampled_range_rejects_missing_or_outside_instants():
+    print("reject no instants, an instant past the data and falling times")
+    with pytest.raises(ValueError):
+        bitstream.sampled_range([0.0, 1.0], [0.1, 0.2], [])
+    with pytest.raises(ValueError):
+        bitstream.sampled_range([0.0, 1.0], [0.1, 0.2], [1.5])
+    with pytest.raises(ValueError):
+        bitstream.sampled_range([0.0, 2.0, 1.0], [0.1, 0.2, 0.3], [0.5])
+
+
 def test_drop_repeated_times_keeps_the_later_row():
     columns = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v": np.array([5.0, 6.0, 7.0, 8.0])}
     kept = bitstream.drop_repeated_times(columns)
