@@ -4,10 +4,14 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+DRAWN := refcore refcore_plain
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+LVS := $(DRAWN:%=build/lvs/%.spice)
 
-.PHONY: all netlists convert test unit signoff clean
+.PHONY: all netlists layout pictures convert test unit signoff clean
 
 all: convert
 
@@ -26,15 +30,48 @@ build/cells:
 $(HOME)/.xschem:
 	mkdir -p $@
 
+# Draw the reference core in Magic; every cell is drawn again from the script
+layout: $(LAYOUTS) $(LVS)
+
+build/layout/refcore.mag: layout/refcore.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/refcore.tcl > build/layout/draw.log 2>&1 \
+	    || { tail -20 build/layout/draw.log; exit 1; }
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.mag || { echo "Magic drew no $$cell"; exit 1; }; done
+
+build/layout/refcore_plain.mag: build/layout/refcore.mag
+
+# Write each cell's GDS in a session of its own, then add the resistor layers
+build/layout/%.gds: build/layout/%.mag layout/export.tcl layout/resistor_layers.py
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/export.tcl > build/layout/$*_export.log 2>&1
+	@test -s build/layout/$*_magic.gds || { echo "Magic wrote no GDS for $*"; exit 1; }
+	klayout -zz -r layout/resistor_layers.py -rd source=build/layout/$*_magic.gds -rd target=$@
+
+# LVS schematics: the SPICE level with the leaf cells it instantiates
+build/lvs/refcore.spice: build/cells/refgen.spice build/cells/comparator.spice spice/refcore.spice
+	mkdir -p build/lvs
+	cat $^ > $@
+
+build/lvs/refcore_plain.spice: build/cells/refgen.spice build/cells/strongarm_plain.spice spice/refcore_plain.spice
+	mkdir -p build/lvs
+	cat $^ > $@
+
+# Pictures of the drawn cells for the README; they are committed
+pictures: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	    klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd cell=$$cell -rd png=doc/$$cell.png || exit 1; \
+	done
+
 # Simulate the modulator at the typical corner
-convert: netlists
+convert: netlists layout
 	signoff sim signoff/gazdel.toml convert --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/gazdel.toml
+	signoff run signoff/refcore.toml
 
 test: netlists unit signoff
 	@echo "Pending rows (signoff/pending):"

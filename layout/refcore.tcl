@@ -845,3 +845,36 @@ proc core {name comparator generator ports} {
     pin vss metal1 [expr {$strap + 0.25}] -0.16
     save $name
 }
+
+# Draw every cell afresh under build/layout
+proc main {} {
+    global edit
+    file mkdir build/layout
+    cd build/layout
+    foreach old [glob -nocomplain *.mag] { file delete $old }
+
+    puts "drawing refgen"
+    set edit refgen
+    load refgen
+    set generator [refgen]
+    save refgen
+
+    foreach {cell kind} {comparator lowkick strongarm_plain plain} {
+        puts "drawing $cell"
+        set edit $cell
+        load $cell
+        set ports($kind) [comparator $kind]
+        save $cell
+    }
+
+    puts "drawing refcore and refcore_plain"
+    core refcore comparator $generator $ports(lowkick)
+    core refcore_plain strongarm_plain $generator $ports(plain)
+    writeall force
+}
+
+if {[catch main message]} {
+    puts stderr "layout/refcore.tcl: $message"
+    exit 1
+}
+quit -noprompt

@@ -3,8 +3,4 @@
 .subckt refcore vrefin x2 clk ib q qb vref vcm vdd vss
 xgenerator vrefin vref vcm vref vcm ib vdd vss refgen
 xcomparator x2 vcm clk q qb vdd vss comparator
-
-* Wire loads, estimated from the comparator run
-xwire_vref vref vss cparasitic C=20f
-xwire_vcm vcm vss cparasitic C=30f
 .ends
