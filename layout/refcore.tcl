@@ -172,6 +172,16 @@ proc track {y items} {
     hwire metal3 $y $left $right 0.3
 }
 
+# Rightmost x of track taps
+proc reach {items} {
+    set xs {}
+    foreach item $items {
+        lassign $item kind a b
+        lappend xs [expr {$kind eq "t" ? [tx $a $b] : $a}]
+    }
+    return [tcl::mathfunc::max {*}$xs]
+}
+
 # Metal4 riser; a short one is as wide as its landing pads, to leave no notch
 proc riser {x y1 y2} {
     vwire metal4 $x $y1 $y2 [expr {abs($y2 - $y1) < 1.0 ? 0.3 : 0.2}]
@@ -228,16 +238,17 @@ proc pmos {name x y w l {nf 1} {anchor top}} {
 }
 
 # Comparator rows and channel tracks: W below the nMOS row, X between the rows,
-# Y above the pMOS row
-set comparator_ptop 8.8
+# Y above the pMOS row. The pair's drains p and r run on W2 and W3, and the latch
+# nodes xo and yo on X1 and X2, each pair between grounded tracks, with equal spans.
+set comparator_ptop 9.9
 array set channel {
-    W {-0.9 -1.45 -2.0 -2.55}
-    X {3.0 3.55 4.1 4.65 5.2 5.75 6.3}
-    Y {9.7 10.25}
+    W {-0.9 -1.45 -2.0 -2.55 -3.1 -3.65}
+    X {3.0 3.55 4.1 4.65 5.2 5.75 6.3 6.85 7.4}
+    Y {10.8 11.35}
 }
 set slot 2.2
 set vcm_entry -2.0
-set comparator_bottom -3.3
+set comparator_bottom -4.4
 
 proc ch {name k} {
     global channel
@@ -256,10 +267,6 @@ proc comparator_pair {} {
     track [ch X 0] {{t pair g0} {r -0.6}}
     track [ch X 0] {{t pair g9} {r 10.1}}
 
-    # Drains
-    track [ch W 1] {{t pair d2} {t pair d8}}
-    track [ch W 2] {{t pair d4} {t pair d6}}
-
     # Gates: inp leaves downwards, vcm runs out to the left between grounded tracks
     track [ch X 1] {{t pair g1} {t pair g2} {t pair g7} {t pair g8} {r 4.91}}
     riser 4.91 $::comparator_bottom [ch X 1]
@@ -273,6 +280,41 @@ proc comparator_pair {} {
 # Slot centre, counted from the first core slot
 proc slot {k} {
     return [expr {12.1 + $::slot * $k}]
+}
+
+# Pair drains to the core, on tracks of equal span between grounded ones; the
+# shorter drain track runs on unconnected to the end of the longer one
+proc comparator_drains {p r} {
+    set left [expr {[tx pair d2] - 0.15}]
+    set right [expr {[reach [concat $p $r]] + 0.15}]
+    track [ch W 2] [concat {{t pair d2} {t pair d8}} $p [list [list x $left] [list x $right]]]
+    track [ch W 3] [concat {{t pair d4} {t pair d6}} $r [list [list x $left] [list x $right]]]
+    set shield [list [list x -0.75] [list x $right] [list r 13.4] [list r 17.4]]
+    track [ch W 1] $shield
+    track [ch W 4] $shield
+}
+
+# Latch nodes: xo and yo on equal spans between grounded tracks. Gate columns
+# couple to their neighbours, so grounded metal2 lines stand on both sides of the
+# first buffers' columns, and grounded metal4 risers on the outer side of the
+# latch nodes' risers, which leaves each latch node the same neighbours.
+proc comparator_latch {xo yo} {
+    global comparator_ptop
+    set left [expr {[slot 1] - 0.15}]
+    set right [expr {[tx bya_n G] + 0.15}]
+    track [ch X 1] [concat $xo [list [list x $left] [list x $right]]]
+    track [ch X 2] [concat $yo [list [list x $left] [list x $right]]]
+    set guards [list [expr {[tx bxa_n G] - 1.1}] [expr {[tx bya_n G] + 1.1}]]
+    foreach x $guards {
+        vwire metal2 $x 0.3 [expr {$comparator_ptop - 0.3}]
+    }
+    set shield [list {x 13.55} {r 13.4} {r 17.4} [list m [lindex $guards 0]] [list m [lindex $guards 1]]]
+    track [ch X 0] $shield
+    track [ch X 3] $shield
+    foreach x {13.4 17.4} {
+        riser $x [ch W 4] [expr {$comparator_ptop + 0.4}]
+        stack $x -0.2 4
+    }
 }
 
 # Buffers and NAND SR latch, eight slots from slot k
@@ -295,10 +337,10 @@ proc comparator_output {k} {
 
     # Inverter outputs rise on metal4 at the left edge of their slot
     foreach {n p next_n next_p track} {
-        bxa_n bxa_p bxs_n bxs_p 2
-        bya_n bya_p bys_n bys_p 3
-        bxs_n bxs_p nq_in pq_in 4
-        bys_n bys_p nqb_in pqb_in 5
+        bxa_n bxa_p bxs_n bxs_p 4
+        bya_n bya_p bys_n bys_p 5
+        bxs_n bxs_p nq_in pq_in 6
+        bys_n bys_p nqb_in pqb_in 7
     } {
         set rise [expr {$column($n) - 1.1}]
         track [ch W 0] {{t $n D} {r $rise}}
@@ -320,10 +362,12 @@ proc comparator_output {k} {
     riser $rise_qb $::comparator_bottom [ch Y 0]
     track [ch W 1] {{t nq_in S} {t nq_fb D}}
     track [ch W 1] {{t nqb_fb D} {t nqb_in S}}
-    return [list $column(bxa_n) $column(bya_n) $rise_q $rise_qb [expr {$column(nqb_in) + 1.1}]]
+    return [list $rise_q $rise_qb [expr {$column(nqb_in) + 1.1}]]
 }
 
-# Low-kickback core: clocked switches between the pair and the latch
+# Low-kickback core: clocked switches between the pair and the latch, mirrored
+# about the middle of the core, with the latch nodes on the inner side of the
+# reset devices
 proc comparator_core_lowkick {} {
     global comparator_ptop
     set top [expr {$comparator_ptop + 0.16}]
@@ -331,8 +375,8 @@ proc comparator_core_lowkick {} {
         nmos $n [slot $k] 0 1 0.13
         pmos $p [slot $k] $comparator_ptop $wp 0.13
     }
-    foreach name {M9 M8} { tie $name S $top }
-    foreach name {M7 M10} { tie $name D $top }
+    foreach name {M10 M8} { tie $name S $top }
+    foreach name {M7 M9} { tie $name D $top }
 
     # Pair sources to ground
     via via2 -0.3 [ch W 0]
@@ -340,26 +384,25 @@ proc comparator_core_lowkick {} {
     via via1 -0.3 -0.2
 
     # Pair drains through the switches
-    track [ch W 1] {{t pair d8} {t M3 D}}
-    track [ch W 2] {{t pair d6} {t M4 S}}
-    track [ch W 3] {{t M3 S} {t M5 D}}
-    track [ch W 3] {{t M6 S} {t M4 D}}
+    comparator_drains {{t M3 D}} {{t M4 S}}
+    track [ch W 5] {{t M3 S} {t M5 D}}
+    track [ch W 5] {{t M6 S} {t M4 D}}
 
     # Latch nodes
-    set xo [lindex [at M5 S] 0]
-    set yo [lindex [at M6 D] 0]
+    set xo [tx M5 S]
+    set yo [tx M6 D]
     track [ch W 0] {{t M5 S} {r $xo}}
-    track [ch Y 0] {{t M9 D} {t M7 S} {r $xo}}
-    track [ch X 0] {{r $xo} {t M6 G} {t M8 G} {t bxa_n G} {t bxa_p G}}
+    track [ch Y 0] {{t M9 S} {t M7 S} {r $xo}}
     riser $xo [ch W 0] [ch Y 0]
     track [ch W 0] {{t M6 D} {r $yo}}
-    track [ch Y 0] {{t M8 D} {t M10 S} {r $yo}}
-    track [ch X 1] {{t M5 G} {t M7 G} {r $yo} {t bya_n G} {t bya_p G}}
+    track [ch Y 0] {{t M8 D} {t M10 D} {r $yo}}
     riser $yo [ch W 0] [ch Y 0]
+    comparator_latch [list [list r $xo] {t M6 G} {t M8 G} {t bxa_n G} {t bxa_p G}] \
+        [list {t M5 G} {t M7 G} [list r $yo] {t bya_n G} {t bya_p G}]
 
     # Clock
-    track [ch X 6] {{r 11.1} {t M3 G} {t M9 G} {t M4 G} {t M10 G}}
-    riser 11.1 $::comparator_bottom [ch X 6]
+    track [ch X 8] {{r 11.1} {t M3 G} {t M9 G} {t M4 G} {t M10 G}}
+    riser 11.1 $::comparator_bottom [ch X 8]
 }
 
 # Plain StrongArm core: clocked tail, precharge of the pair drains
@@ -374,44 +417,43 @@ proc comparator_core_plain {} {
         pmos $p [slot $k] $comparator_ptop 0.3 0.13
     }
     tie M3 S -0.2
-    foreach name {M10 M9 M4} { tie $name S $top }
-    foreach name {M8 M11 M5} { tie $name D $top }
+    foreach name {M11 M9 M4} { tie $name S $top }
+    foreach name {M8 M10 M5} { tie $name D $top }
 
     # Tail, and the pair drains to the latch and their precharge
     track [ch W 0] {{t pair d10} {t M3 D}}
     set p_rise [expr {[slot 4] - 1.1}]
     set r_rise [expr {[slot 5] - 1.1}]
-    track [ch W 1] {{t pair d8} {t M6 D} {r $p_rise}}
+    comparator_drains [list {t M6 D} [list r $p_rise]] [list {t M7 S} [list r $r_rise]]
     track [ch Y 0] {{r $p_rise} {t M4 D}}
-    riser $p_rise [ch W 1] [ch Y 0]
-    track [ch W 2] {{t pair d6} {t M7 S} {r $r_rise}}
+    riser $p_rise [ch W 2] [ch Y 0]
     track [ch Y 0] {{r $r_rise} {t M5 S}}
-    riser $r_rise [ch W 2] [ch Y 0]
+    riser $r_rise [ch W 3] [ch Y 0]
 
     # Latch nodes
-    set xo [lindex [at M6 S] 0]
-    set yo [lindex [at M7 D] 0]
+    set xo [tx M6 S]
+    set yo [tx M7 D]
     track [ch W 0] {{t M6 S} {r $xo}}
-    track [ch Y 0] {{t M10 D} {t M8 S} {r $xo}}
-    track [ch X 0] {{r $xo} {t M7 G} {t M9 G} {t bxa_n G} {t bxa_p G}}
+    track [ch Y 0] {{t M10 S} {t M8 S} {r $xo}}
     riser $xo [ch W 0] [ch Y 0]
     track [ch W 0] {{t M7 D} {r $yo}}
-    track [ch Y 0] {{t M9 D} {t M11 S} {r $yo}}
-    track [ch X 1] {{t M6 G} {t M8 G} {r $yo} {t bya_n G} {t bya_p G}}
+    track [ch Y 0] {{t M9 D} {t M11 D} {r $yo}}
     riser $yo [ch W 0] [ch Y 0]
+    comparator_latch [list [list r $xo] {t M7 G} {t M9 G} {t bxa_n G} {t bxa_p G}] \
+        [list {t M6 G} {t M8 G} [list r $yo] {t bya_n G} {t bya_p G}]
 
     # Clock
-    track [ch X 6] {{r 11.1} {t M3 G} {t M10 G} {t M11 G} {t M4 G} {t M5 G}}
-    riser 11.1 $::comparator_bottom [ch X 6]
+    track [ch X 8] {{r 11.1} {t M3 G} {t M10 G} {t M11 G} {t M4 G} {t M5 G}}
+    riser 11.1 $::comparator_bottom [ch X 8]
 }
 
-# Either comparator: the same pair, output buffers and SR latch around its own core.
+# Either comparator: the same pair, output buffers and SR latch around its own core
 proc comparator {kind} {
     global comparator_ptop pmos_row
     set pmos_row {}
     comparator_pair
     set first [dict get {lowkick 4 plain 6} $kind]
-    lassign [comparator_output $first] - - rise_q rise_qb right
+    lassign [comparator_output $first] rise_q rise_qb right
     comparator_core_$kind
     rail 0 -0.45 $right 1
     rail $comparator_ptop -2.5 $right 0
@@ -428,7 +470,7 @@ array set channel {
     RY {13.6 14.15 14.7}
     T {16.35 16.9 17.45}
 }
-set port_level -3.2
+set port_level -4.4
 set cap_base 18.0
 set drop_level 16.8
 set vcm_drop_level 15.0
