@@ -23,8 +23,7 @@ proc vwire {layer x y1 y2 {width 0.2}} {
 
 # Vias with square landing pads
 array set via_metals {
-    via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-    via4 {metal4 metal5} via5 {metal5 metal6}
+    via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}
 }
 
 proc via {type x y {pad 0.3}} {
@@ -33,11 +32,7 @@ proc via {type x y {pad 0.3}} {
     foreach metal $via_metals($type) {
         rect $metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
-    if {$type eq "via5"} {
-        rect $type [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    } else {
-        rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # Stack vias from metal1 up to a given metal, padded to the least metal area
@@ -59,14 +54,14 @@ proc topstack {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# Bottom plate to ground: a metal5 tab below the plate edge, then down to metal1
+# Ground a bottom plate: a metal5 tab below its edge, then vias down to metal1
 proc plate_ground {x edge y} {
     rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] $edge
     stack $x $y 5
 }
 
-# Kit devices, placed by their fixed box: x is its centre, or its left edge
-# where the anchor says left; y is its bottom, or its top where the anchor says top
+# Place a kit device by its fixed box: x is the box's centre, or its left or right
+# edge where the anchor says so; y is its bottom, or its top where the anchor says top
 proc device {name generator x y anchor args} {
     global terminal edit
     box values [um $x] [um $y] [um $x] [um $y]
@@ -187,7 +182,7 @@ proc riser {x y1 y2} {
     vwire metal4 $x $y1 $y2 [expr {abs($y2 - $y1) < 1.0 ? 0.3 : 0.2}]
 }
 
-# Supply rails on metal1 over the guard rings, and ties from terminals
+# Supply rail on metal1 over the guard rings of a row
 proc rail {y x1 x2 below} {
     if {$below} {
         rect metal1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.08}]
@@ -196,7 +191,7 @@ proc rail {y x1 x2 below} {
     }
 }
 
-# One n-well over a row of pMOS devices, so that no notch is left between them
+# Draw one n-well over a row of pMOS devices, so that no notch is left between them
 proc well {names} {
     global terminal
     set x1 {}; set y1 {}; set x2 {}; set y2 {}
@@ -207,6 +202,7 @@ proc well {names} {
     rect nwell [tcl::mathfunc::min {*}$x1] [tcl::mathfunc::min {*}$y1] [tcl::mathfunc::max {*}$x2] [tcl::mathfunc::max {*}$y2]
 }
 
+# Tie a terminal to a rail
 proc tie {name term y} {
     lassign [at $name $term] x y0
     patch $term $x $y0 $y
@@ -223,7 +219,9 @@ proc pin {name layer x y} {
 }
 
 # Transistor rows: nMOS gates contact at the top, pMOS gates at the bottom,
-# so that each gate leaves on metal2 towards the channel between the rows
+# so that each gate leaves on metal2 towards the channel between the rows.
+# The gate contact and the guard ring sit further out than the generator's
+# defaults, which break M1.b, M2.b, V1.b and the pSD rules below 0.3 um width.
 set mos_common {guard 1 conn_gates 0 gate_to_polycont 0.4 diff_gate_space 0.3}
 
 proc nmos {name x y w l {nf 1} {anchor bottom}} {
@@ -260,14 +258,14 @@ proc ch {name k} {
 proc comparator_pair {} {
     nmos pair 4.91 0 0.5 0.5 10
 
-    # Sources and dummies
+    # Join the sources, with the dummies on them
     track [ch W 0] {{t pair d0} {t pair d1} {t pair d3} {t pair d5} {t pair d7} {t pair d9} {t pair d10} {r -0.6} {r 10.1}}
     riser -0.6 [ch W 0] [ch X 0]
     riser 10.1 [ch W 0] [ch X 0]
     track [ch X 0] {{t pair g0} {r -0.6}}
     track [ch X 0] {{t pair g9} {r 10.1}}
 
-    # Gates: inp leaves downwards, vcm runs out to the left between grounded tracks
+    # Route the gates: inp leaves downwards, vcm runs out to the left between grounded tracks
     track [ch X 1] {{t pair g1} {t pair g2} {t pair g7} {t pair g8} {r 4.91}}
     riser 4.91 $::comparator_bottom [ch X 1]
     track [ch X 3] {{t pair g3} {t pair g4} {t pair g5} {t pair g6} {x $::vcm_entry}}
@@ -330,12 +328,12 @@ proc comparator_output {k} {
         incr k
     }
 
-    # Sources
+    # Tie the sources
     foreach name {bxa_n bya_n bxs_n bys_n nq_fb nqb_fb} { tie $name S -0.2 }
     foreach name {bxa_p bya_p bxs_p bys_p pq_in pqb_in} { tie $name S [expr {$comparator_ptop + 0.16}] }
     foreach name {pq_fb pqb_fb} { tie $name D [expr {$comparator_ptop + 0.16}] }
 
-    # Inverter outputs rise on metal4 at the left edge of their slot
+    # Raise each inverter output on metal4 at the left edge of its slot
     foreach {n p next_n next_p track} {
         bxa_n bxa_p bxs_n bxs_p 4
         bya_n bya_p bys_n bys_p 5
@@ -349,7 +347,7 @@ proc comparator_output {k} {
         riser $rise [ch W 0] [ch Y 0]
     }
 
-    # Latch: q and qb leave at the bottom edge
+    # Cross-couple the NAND latch; q and qb leave at the bottom edge
     set rise_q [expr {$column(nq_in) - 1.1}]
     track [ch W 0] {{t nq_in D} {r $rise_q}}
     track [ch Y 0] {{t pq_in D} {t pq_fb S} {r $rise_q}}
@@ -378,17 +376,17 @@ proc comparator_core_lowkick {} {
     foreach name {M10 M8} { tie $name S $top }
     foreach name {M7 M9} { tie $name D $top }
 
-    # Pair sources to ground
+    # Ground the pair's sources
     via via2 -0.3 [ch W 0]
     vwire metal2 -0.3 [ch W 0] -0.2
     via via1 -0.3 -0.2
 
-    # Pair drains through the switches
+    # Route the pair's drains through the switches
     comparator_drains {{t M3 D}} {{t M4 S}}
     track [ch W 5] {{t M3 S} {t M5 D}}
     track [ch W 5] {{t M6 S} {t M4 D}}
 
-    # Latch nodes
+    # Route the latch nodes
     set xo [tx M5 S]
     set yo [tx M6 D]
     track [ch W 0] {{t M5 S} {r $xo}}
@@ -400,7 +398,7 @@ proc comparator_core_lowkick {} {
     comparator_latch [list [list r $xo] {t M6 G} {t M8 G} {t bxa_n G} {t bxa_p G}] \
         [list {t M5 G} {t M7 G} [list r $yo] {t bya_n G} {t bya_p G}]
 
-    # Clock
+    # Route the clock
     track [ch X 8] {{r 11.1} {t M3 G} {t M9 G} {t M4 G} {t M10 G}}
     riser 11.1 $::comparator_bottom [ch X 8]
 }
@@ -420,7 +418,7 @@ proc comparator_core_plain {} {
     foreach name {M11 M9 M4} { tie $name S $top }
     foreach name {M8 M10 M5} { tie $name D $top }
 
-    # Tail, and the pair drains to the latch and their precharge
+    # Route the tail, and the pair's drains to the latch and their precharge
     track [ch W 0] {{t pair d10} {t M3 D}}
     set p_rise [expr {[slot 4] - 1.1}]
     set r_rise [expr {[slot 5] - 1.1}]
@@ -430,7 +428,7 @@ proc comparator_core_plain {} {
     track [ch Y 0] {{r $r_rise} {t M5 S}}
     riser $r_rise [ch W 3] [ch Y 0]
 
-    # Latch nodes
+    # Route the latch nodes
     set xo [tx M6 S]
     set yo [tx M7 D]
     track [ch W 0] {{t M6 S} {r $xo}}
@@ -442,7 +440,7 @@ proc comparator_core_plain {} {
     comparator_latch [list [list r $xo] {t M7 G} {t M9 G} {t bxa_n G} {t bxa_p G}] \
         [list {t M6 G} {t M8 G} [list r $yo] {t bya_n G} {t bya_p G}]
 
-    # Clock
+    # Route the clock
     track [ch X 8] {{r 11.1} {t M3 G} {t M10 G} {t M11 G} {t M4 G} {t M5 G}}
     riser 11.1 $::comparator_bottom [ch X 8]
 }
@@ -483,7 +481,8 @@ proc tx {name term} {
     return [lindex [at $name $term] 0]
 }
 
-# Decoupling array of equal capacitors, nx by ny, with its plates joined by whole sheets
+# Decoupling array of equal capacitors, nx by ny, with its plates joined by whole
+# sheets. The generator clamps a cap_cmim side at 30 um unless wmax and lmax are raised.
 proc capacitor_array {prefix x y anchor w l nx ny} {
     set pitch_x [expr {$w + 1.2}]
     set pitch_y [expr {$l + 1.2}]
@@ -542,22 +541,23 @@ proc refgen_buffer {} {
     global refgen_ptop port_level drop_level
     set top [expr {$refgen_ptop + 0.16}]
 
-    # Tail mirror: M1 between the halves of M2, sharing one centroid
+    # Place the tail mirror: M1 between the halves of M2, sharing one centroid
     nmos M2a 0 0 1.5 2 1 {bottom left}
     nmos M1 [expr {[edge M2a right] + 0.6}] 0 1 2 1 {bottom left}
     nmos M2b [expr {[edge M1 right] + 0.6}] 0 1.5 2 1 {bottom left}
 
-    # Input pair: dummy, fbref, vrefin, vrefin, fbref, dummy, two fingers each
+    # Place the input pair (dummy, fbref, vrefin, vrefin, fbref, dummy, two fingers
+    # each), its mirror above it in the same order, and the pass device
     nmos buffer_input [expr {[edge M2b right] + 0.6}] 0 2 2 10 {bottom left}
     pmos buffer_load [tx buffer_input d5] $refgen_ptop 0.75 1 10
     pmos M8 [expr {[edge buffer_load right] + 0.6}] $refgen_ptop 3 1 1 {top left}
 
-    # Sources
+    # Tie the sources
     foreach name {M2a M1 M2b} { tie $name S -0.2 }
     foreach k {0 1 3 5 7 9 10} { tie buffer_load d$k $top }
     tie M8 S $top
 
-    # Tail, with the dummy gates on it
+    # Route the tail, with the dummy gates on it
     set left [expr {[tx buffer_input g0] - 0.6}]
     set right [expr {[tx buffer_input g9] + 0.6}]
     track [ch RW 1] {{t M2a D} {t M2b D} {t buffer_input d0} {t buffer_input d1} {t buffer_input d3} {t buffer_input d5}
@@ -567,13 +567,13 @@ proc refgen_buffer {} {
     riser $left [ch RW 1] [ch RX 0]
     riser $right [ch RW 1] [ch RX 0]
 
-    # Bias input: ib leaves at the bottom edge and runs on to the follower
+    # Route ib: it leaves at the bottom edge and runs on to the follower
     set ib [tx M1 D]
     track [ch RW 0] {{t M1 D} {r $ib}}
     track [ch RX 3] {{r $ib} {t M2a G} {t M1 G} {t M2b G}}
     riser $ib $port_level [ch T 1]
 
-    # Pair drains to the mirror
+    # Route the pair's drains to the mirror
     set dr1 [tx buffer_input d2]
     track [ch RW 2] {{t buffer_input d2} {t buffer_input d8} {r $dr1}}
     track [ch RX 4] {{r $dr1} {t buffer_load g1} {t buffer_load g2} {t buffer_load g3} {t buffer_load g4}
@@ -586,7 +586,7 @@ proc refgen_buffer {} {
     track [ch RY 1] {{r $gp} {t buffer_load d4} {t buffer_load d6}}
     riser $gp [ch RW 3] [ch RY 1]
 
-    # Load dummies to the supply
+    # Tie the load's dummies to the supply
     foreach j {0 9} {
         set x [tx buffer_load g$j]
         track [ch RX 6] {{t buffer_load g$j} {r $x}}
@@ -594,7 +594,7 @@ proc refgen_buffer {} {
         stack $x $top 4
     }
 
-    # Inputs: vrefin leaves at the bottom edge, vref rises to its capacitors
+    # Route the inputs: vrefin leaves at the bottom edge, vref rises to its capacitors
     set vrefin [tx buffer_input d5]
     track [ch RX 2] {{t buffer_input g3} {t buffer_input g4} {t buffer_input g5} {t buffer_input g6} {r $vrefin}}
     riser $vrefin $port_level [ch RX 2]
@@ -614,13 +614,14 @@ proc refgen_divider {right} {
     device divider rhigh $right $cap_base {bottom right} w 0.5 l 105.6 nx $stripes bar 0
     set last [expr {$stripes - 1}]
 
-    # Chain R1 to R16: joined at the bottom after odd stripes, at the top after even ones
+    # Chain R1 to R16, joined at the bottom after odd stripes and at the top after
+    # even ones, and ground the top of R16
     for {set r 1} {$r < 16} {incr r} {
         jumper divider [expr {$last - $r}] [expr {$last - $r - 1}] [expr {$r % 2 ? "bottom" : "top"}]
     }
     to_ring divider [expr {$last - 16}] top
 
-    # Filter R17 to R20 from the tap
+    # Chain the filter R17 to R20 from the tap
     jumper divider [expr {$last - 17}] [expr {$last - 18}] top
     jumper divider [expr {$last - 18}] [expr {$last - 19}] bottom
     jumper divider [expr {$last - 19}] [expr {$last - 20}] top
@@ -633,7 +634,7 @@ proc refgen_divider {right} {
     rect metal2 [expr {$r17 - 0.18}] [expr {$y - 0.25}] [expr {$r17 + 0.18}] [expr {$y + 0.25}]
     hwire metal3 $y $tap $r17
 
-    # Dummies
+    # Ground the dummies and the ring
     foreach k [list 0 $last] {
         to_ring divider $k top
         to_ring divider $k bottom
@@ -645,12 +646,13 @@ proc refgen_divider {right} {
 # Buffer passives: vref capacitors C1 to C4, the divider, and the tap filter capacitor C5
 proc refgen_buffer_passives {buffer} {
     global cap_base cap_split drop_level
+    # Place the vref capacitors above the pass device, and ground their plates left of the rows
     lassign [capacitor_array vref_cap $cap_split $cap_base {bottom right} 60 60 2 2] x1 y1 x2 y2
     top_plate [dict get $buffer vref] $drop_level $y1
     plate_ground [expr {$x1 + 36}] $y1 $drop_level
     rect metal1 [expr {$x1 + 35.7}] -0.16 [expr {$x1 + 36.3}] $drop_level
 
-    # Divider, with vref carried over on the top metal
+    # Draw the divider and carry vref over to it on the top metal
     set divider [refgen_divider [expr {$x1 - 2.0}]]
     lassign [dict get $divider vref] x y
     set stack [expr {$y + 2.3}]
@@ -661,7 +663,7 @@ proc refgen_buffer_passives {buffer} {
     topstack $x $stack
     rect metal6 [expr {$x - 0.85}] [expr {$stack - 0.85}] [expr {$x1 + 3.0}] [expr {$stack + 0.85}]
 
-    # Filter capacitor, its top plate on the tapf track
+    # Place the filter capacitor, its top plate on the tapf track
     device C5 cap_cmim [expr {[edge divider left] - 2.0}] $cap_base {bottom right} w 48 l 48 wmax 48 lmax 48
     set x [expr {[edge C5 right] - 2.5}]
     top_plate $x $drop_level $cap_base
@@ -699,22 +701,23 @@ proc refgen_follower {left} {
     global refgen_ptop port_level drop_level vcm_drop_level cap_base cap_split
     set top [expr {$refgen_ptop + 0.16}]
 
-    # Tail, pair and output nMOS
+    # Place the tail, the pair (dummy, tapf, fbcm, fbcm, tapf, dummy, two fingers
+    # each) and the output nMOS
     nmos M3 $left 0 [expr {[size M3 w] / 2.0}] [size M3 l] 2 {bottom left}
     nmos follower_input [expr {[edge M3 right] + 0.6}] 0 [expr {[size M9 w] / 4.0}] [size M9 l] 10 {bottom left}
     nmos M14 [expr {[edge follower_input right] + 0.6}] 0 [size M14 w] [size M14 l] 1 {bottom left}
 
-    # Mirror over the pair, output pMOS over M14
+    # Place the mirror above the pair in the same order, and the output pMOS above M14
     pmos follower_load [tx follower_input d5] $refgen_ptop [expr {[size M11 w] / 4.0}] [size M11 l] 10
     pmos M13 [tx M14 G] $refgen_ptop [size M13 w] [size M13 l]
 
-    # Sources
+    # Tie the sources
     foreach term {d0 d2} { tie M3 $term -0.2 }
     tie M14 S -0.2
     foreach k {0 1 3 5 7 9 10} { tie follower_load d$k $top }
     tie M13 S $top
 
-    # Tail, with the dummy gates on it
+    # Route the tail, with the dummy gates on it
     set tail_left [expr {[tx follower_input g0] - 0.6}]
     set tail_right [expr {[tx follower_input g9] + 0.6}]
     track [ch RW 1] {{t M3 d1} {t follower_input d0} {t follower_input d1} {t follower_input d3} {t follower_input d5}
@@ -724,7 +727,7 @@ proc refgen_follower {left} {
     riser $tail_left [ch RW 1] [ch RX 0]
     riser $tail_right [ch RW 1] [ch RX 0]
 
-    # Pair drains: ga to the mirror output and M13, dc2 to the mirror diode
+    # Route the pair's drains: ga to the mirror output and M13, dc2 to the mirror diode
     set ga [tx follower_input d2]
     track [ch RW 2] {{t follower_input d2} {t follower_input d8} {r $ga}}
     track [ch RY 0] {{r $ga} {t follower_load d2} {t follower_load d8}}
@@ -736,7 +739,7 @@ proc refgen_follower {left} {
     track [ch RY 1] {{r $dc2} {t follower_load d4} {t follower_load d6}}
     riser $dc2 [ch RW 3] [ch RY 1]
 
-    # Load dummies to the supply
+    # Tie the load's dummies to the supply
     foreach j {0 9} {
         set x [tx follower_load g$j]
         track [ch RX 6] {{t follower_load g$j} {r $x}}
@@ -744,7 +747,7 @@ proc refgen_follower {left} {
         stack $x $top 4
     }
 
-    # Inputs: tapf rises to the filter track, vcm is fed back from the output
+    # Route the inputs: tapf rises to the filter track, vcm is fed back from the output
     set tapf [expr {[tx follower_input g0] + 0.7}]
     track [ch RX 1] {{t follower_input g1} {t follower_input g2} {t follower_input g7} {t follower_input g8} {r $tapf}}
     riser $tapf [ch RX 1] [ch T 2]
@@ -754,7 +757,7 @@ proc refgen_follower {left} {
     track [ch RY 2] {{t M13 D} {r $vcm}}
     riser $vcm [ch RW 0] $vcm_drop_level
 
-    # Compensation capacitor between ga and gq
+    # Place the compensation capacitor between ga and gq
     device C6 cap_cmim [expr {$cap_split + 1.0}] $cap_base {bottom left} w [size C6 w] l [size C6 l] \
         wmax [size C6 w] lmax [size C6 l]
     set ga_drop [expr {[edge C6 left] + 1.5}]
@@ -769,14 +772,14 @@ proc refgen_follower {left} {
     track [ch RX 3] {{t M14 G} {r $gq}}
     riser $gq [ch RX 3] [ch T 0]
 
-    # vcm capacitors C7 to C10, reached from the output riser on the top metal
+    # Place the vcm capacitors C7 to C10, reached from the output riser on the top metal
     lassign [capacitor_array vcm_cap [expr {[edge C6 right] + 2.0}] $cap_base {bottom left} [size C7 w] [size C7 l] 2 2] x1 y1 x2 y2
     topstack $vcm $vcm_drop_level
     rect metal6 [expr {$vcm - 0.85}] [expr {$vcm_drop_level - 0.85}] [expr {$x1 + 2.6}] [expr {$vcm_drop_level + 0.85}]
     rect metal6 [expr {$x1 + 0.9}] [expr {$vcm_drop_level - 0.85}] [expr {$x1 + 2.6}] [expr {$y1 + 1.5}]
 
-    # Sink bias R21 to R24 from ib to gq: each resistor is b + 1 stripes joined
-    # by metal, all of one array with a grounded dummy at each end
+    # Draw the sink bias R21 to R24 from ib to gq: each resistor of b bends is b + 1
+    # stripes joined by metal, all of one array with a grounded dummy at each end
     set bends [size R21 b]
     set stripes [expr {4 * ($bends + 1) + 2}]
     device sink rhigh [expr {$x2 + 2.0}] $cap_base {bottom left} w [size R21 w] l [size R21 l] nx $stripes bar 0
@@ -790,14 +793,14 @@ proc refgen_follower {left} {
     }
     ring_ground sink [expr {([edge sink left] + [edge sink right]) / 2.0}]
 
-    # vcm capacitors' bottom plate to the sink array's ring
+    # Ground the vcm capacitors' bottom plate at the sink array's ring
     set x [expr {$x2 + 1.0}]
     set y [expr {$y1 + 2.0}]
     rect metal5 [expr {$x2 - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     stack $x $y 5
     rect metal1 $x [expr {$y - 0.15}] [expr {[edge sink left] + 0.08}] [expr {$y + 0.15}]
 
-    # ib and gq tracks under the capacitors
+    # Run ib and gq under the capacitors
     lassign [head sink 1 bottom] x y
     vwire metal2 $x $y [ch T 1]
     via via2 $x [ch T 1]
@@ -806,8 +809,8 @@ proc refgen_follower {left} {
     vwire metal2 $x $y [ch T 0]
     via via2 $x [ch T 0]
     track [ch T 0] {{r $gq_drop} {r $gq} {x $x}}
-    return [dict create left $left tapf $tapf ib_end $ib_end vcm $vcm gq $gq right [edge M14 right] \
-        gates [list [at M3 g0] [at M3 g1]] sink_right [edge sink right]]
+    return [dict create tapf $tapf ib_end $ib_end vcm $vcm gq $gq right [edge M14 right] \
+        sink_right [edge sink right]]
 }
 
 # Whole reference generator, with fbref and fbcm tied to vref and vcm
@@ -818,14 +821,14 @@ proc refgen {} {
     set follower [refgen_follower [expr {[dict get $buffer right] + 2.0}]]
     set passives [refgen_buffer_passives $buffer]
 
-    # Tracks shared by both sections
+    # Run the tracks shared by both sections
     set ib [dict get $buffer ib]
     track [ch RX 3] {{r $ib} {t M3 g0} {t M3 g1}}
     track [ch T 1] {{r $ib} {x [dict get $follower ib_end]}}
     lassign [dict get $passives tapf] filter divider
     track [ch T 2] {{x $filter} {x $divider} {r [dict get $follower tapf]}}
 
-    # Rails and the n-well
+    # Draw the rails and the n-well
     rail 0 [dict get $passives left] [dict get $follower sink_right] 1
     rail $refgen_ptop [expr {[dict get $buffer load] - 0.6}] [expr {[edge M13 right] + 0.6}] 0
     well $pmos_row
@@ -850,7 +853,7 @@ proc core {name comparator generator ports} {
     set x [expr {[dict get $generator right] + 18.0}]
     place $comparator comparator $x 0
 
-    # vcm link
+    # Link vcm
     set vcm [dict get $generator vcm]
     set from [expr {$vcm + 0.9}]
     set plate [expr {[dict get $generator gq] + 0.45}]
@@ -869,12 +872,12 @@ proc core {name comparator generator ports} {
         }
     }
 
-    # Supply between the two pMOS rails
+    # Join the two pMOS rails
     set strap [expr {[dict get $generator right] + 0.1}]
     rect metal1 $strap [expr {$comparator_ptop - 0.08}] [expr {$strap + 0.5}] [expr {$refgen_ptop + 0.4}]
     rect metal1 $strap [expr {$comparator_ptop - 0.08}] [expr {$x - 2.5}] [expr {$comparator_ptop + 0.4}]
 
-    # Ports, in the schematic's order
+    # Label the ports in the schematic's order
     pin vrefin metal4 [dict get $generator vrefin] $port_level
     pin x2 metal4 [expr {$x + [dict get $ports inp]}] $port_level
     pin clk metal4 [expr {$x + [dict get $ports clk]}] $port_level
