@@ -2,7 +2,6 @@ Gazdel conversion of a DC input
 
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
-.include ../spice/refcore.spice
 .include ../spice/gazdel.spice
 
 * Supply ramp, clock start, end of reset and input level

@@ -23,7 +23,6 @@ ERRORS = re.compile(r"^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|inter
 def deck_text(first, second, header, netlist):
     """The bench with x2 at first[i] for the first decision and second[i] for the second, i = low-kickback, plain."""
     title, body = (ROOT / "benches" / "kickback.sp").read_text().split("\n", 1)
-    body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
     values = dict(zip(LEVELS, [*first, *second]))
     line = ".param " + " ".join(f"{name}={values[name]:.7f}" for name in LEVELS)
     body, count = re.subn(r"(?m)^\.param first_lowkick=.*$", line, body)
@@ -54,22 +53,23 @@ def simulate(folder, name, first, second):
 def waveforms(path):
     rows = threshold.read_columns(path.read_text(), 8)
     columns = list(zip(*rows))
-    names = ["time", "clk", "vcm_low", "vcm_plain", "xs_low", "ys_low", "xs_plain", "ys_plain"]
+    names = ["time", "clk", "vcm_low", "vcm_plain", "q_low", "qb_low", "q_plain", "qb_plain"]
     return dict(zip(names, columns))
 
 
 def decision_delay(wave, side, edge, vdd):
-    """Time from the clock's half-supply crossing to the first buffered latch output falling."""
+    """Time from the clock's half-supply crossing to q or qb crossing half supply, whichever is first.
+
+    Both toggle, because every measured decision follows the opposite one.
+    """
     clock = threshold.first_crossing(wave["time"], wave["clk"], vdd / 2, edge)
-    falls = []
-    for output in (f"xs_{side}", f"ys_{side}"):
+    crossings = []
+    for output in (f"q_{side}", f"qb_{side}"):
         try:
-            falls.append(threshold.first_crossing(wave["time"], wave[output], vdd / 2, clock))
+            crossings.append(threshold.first_crossing(wave["time"], wave[output], vdd / 2, clock))
         except ValueError:
-            continue
-    if not falls:
-        raise RuntimeError(f"the {side} comparator never decided")
-    return min(falls) - clock
+            raise RuntimeError(f"{output} of the {side} comparator never toggled after the second edge") from None
+    return min(crossings) - clock
 
 
 def main():

@@ -35,8 +35,6 @@ xclock_second_n clk clock_mid 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xwire_clk clk 0 cparasitic C=20f
 
 * Cores side by side
-.include ../spice/refcore.spice
-.include ../spice/refcore_plain.spice
 xcore_low vrefin x2_low clk ib_low q_low qb_low vref_low vcm_low vdd 0 refcore
 xcore_plain vrefin x2_plain clk ib_plain q_plain qb_plain vref_plain vcm_plain vdd 0 refcore_plain
 
@@ -46,11 +44,11 @@ xwire_q_low q_low 0 cparasitic C=10f
 xdac_plain q_plain 0 0 bit_plain d1_plain d1b_plain d0_plain d0b_plain rstd_plain rstdb_plain vdd 0 dac
 xwire_q_plain q_plain 0 cparasitic C=10f
 
-.save v(clk) v(vcm_low) v(vcm_plain) v(q_low) v(q_plain) v(xcore_low.xcomparator.xs) v(xcore_low.xcomparator.ys)
-+ v(xcore_plain.xcomparator.xs) v(xcore_plain.xcomparator.ys)
+* Probe ports only, whose names the extracted cores keep
+.save v(clk) v(vcm_low) v(vcm_plain) v(q_low) v(qb_low) v(q_plain) v(qb_plain)
 
 .control
-tran 1n 4.17u
+tran 1n 4.17u 0 10n
 
 * Both decisions, and vcm before the second edge
 meas tran first_level_lowkick find v(q_low) at=1.5u
@@ -62,6 +60,6 @@ meas tran baseline_plain find v(vcm_plain) at=3.9u
 
 * Waveforms for the kickback peaks
 set wr_singlescale
-wrdata kickback.txt v(clk) v(vcm_low) v(vcm_plain) v(xcore_low.xcomparator.xs) v(xcore_low.xcomparator.ys) v(xcore_plain.xcomparator.xs) v(xcore_plain.xcomparator.ys)
+wrdata kickback.txt v(clk) v(vcm_low) v(vcm_plain) v(q_low) v(qb_low) v(q_plain) v(qb_plain)
 .endc
 .end
