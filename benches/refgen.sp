@@ -1,137 +1,268 @@
 Reference generator under the integrators' switched load
 
-* Bits of the ideal loop for 0.5 V after two reset periods: 000110101101011010
-.param period=3.90625u
+* Time the clock, the run, the bits and the reset release
+.param period=3.90625u clockstart=0.5u periods=14 bitdelay=60n resetend={clockstart+2.25*period}
+.csparam period={period}
+.csparam clockstart={clockstart}
+.csparam periods={periods}
+.csparam bitdelay={bitdelay}
+.csparam supply={vdd}
 
-* Supplies, with a separate one for the core's current
+* Supply the core from its own source, to read its current
 vsupply vdd 0 {vdd}
 vcore core_vdd 0 {vdd}
 
-* Bandgap tap and input, each through its source resistance
+* Feed the bandgap tap and the sensor through their source resistance
 vbandgap bandgap 0 0.8
 rbandgap bandgap vrefin 10k
 vsensor sensor 0 0.5
 rsensor sensor vin 10k
 
-* Bias cell: ib1 to OTA1, ib2 to OTA2, ib3 to the generator
+* Bias OTA1, OTA2 and the generator from one bias cell
 xbias ib1 ib2 ib3 vdd 0 bias
 
-* Clock phases with 100 ns gaps and 20 ns bottom-plate delays
-* Bench sources stand in for the clock generator and the DAC logic, so that the bits follow the ideal loop.
-vp1 p1_source 0 pulse(0 {vdd} 200n 2n 2n {period/2-102n} {period})
-rp1 p1_source p1 1k
-vp1b p1b_source 0 pulse({vdd} 0 200n 2n 2n {period/2-102n} {period})
-rp1b p1b_source p1b 1k
-vp1d p1d_source 0 pulse(0 {vdd} 200n 2n 2n {period/2-82n} {period})
-rp1d p1d_source p1d 1k
-vp1db p1db_source 0 pulse({vdd} 0 200n 2n 2n {period/2-82n} {period})
-rp1db p1db_source p1db 1k
-vp2 p2_source 0 pulse({vdd} 0 100n 2n 2n {period/2+98n} {period})
-rp2 p2_source p2 1k
-vp2b p2b_source 0 pulse(0 {vdd} 100n 2n 2n {period/2+98n} {period})
-rp2b p2b_source p2b 1k
-vp2d p2d_source 0 pulse({vdd} 0 120n 2n 2n {period/2+78n} {period})
-rp2d p2d_source p2d 1k
-vp2db p2db_source 0 pulse(0 {vdd} 120n 2n 2n {period/2+78n} {period})
-rp2db p2db_source p2db 1k
-vclkcmp clkcmp_source 0 pulse(0 {vdd} 120n 2n 2n {period/2+78n} {period})
-rclkcmp clkcmp_source clkcmp 1k
+* Clock the phases from a driver with 5 ns edges and 1 kOhm output resistance
+vclock clock 0 pulse(0 {vdd} {clockstart} 5n 5n {period/2-5n} {period})
+rclock clock clk 1k
+xclock clk p1 p1b p1d p1db p2 p2b p2d p2db clkcmp vdd 0 clkgen
 
-* DAC lines from the bit pattern, high with p2d
-vd1 d1_source 0 pwl(0 0 13871.875n 0 13873.875n {vdd} 15745.000n {vdd} 15747.000n 0 17778.125n 0 17780.125n {vdd} 19651.250n {vdd} 19653.250n 0 25590.625n 0 25592.625n {vdd} 27463.750n {vdd} 27465.750n 0 33403.125n 0 33405.125n {vdd} 35276.250n {vdd} 35278.250n 0 37309.375n 0 37311.375n {vdd} 39182.500n {vdd} 39184.500n 0 45121.875n 0 45123.875n {vdd} 46995.000n {vdd} 46997.000n 0 52934.375n 0 52936.375n {vdd} 54807.500n {vdd} 54809.500n 0 56840.625n 0 56842.625n {vdd} 58713.750n {vdd} 58715.750n 0 64653.125n 0 64655.125n {vdd} 66526.250n {vdd} 66528.250n 0)
-rd1 d1_source d1 1k
-vd1b d1b_source 0 pwl(0 {vdd} 13871.875n {vdd} 13873.875n 0 15745.000n 0 15747.000n {vdd} 17778.125n {vdd} 17780.125n 0 19651.250n 0 19653.250n {vdd} 25590.625n {vdd} 25592.625n 0 27463.750n 0 27465.750n {vdd} 33403.125n {vdd} 33405.125n 0 35276.250n 0 35278.250n {vdd} 37309.375n {vdd} 37311.375n 0 39182.500n 0 39184.500n {vdd} 45121.875n {vdd} 45123.875n 0 46995.000n 0 46997.000n {vdd} 52934.375n {vdd} 52936.375n 0 54807.500n 0 54809.500n {vdd} 56840.625n {vdd} 56842.625n 0 58713.750n 0 58715.750n {vdd} 64653.125n {vdd} 64655.125n 0 66526.250n 0 66528.250n {vdd})
-rd1b d1b_source d1b 1k
-vd0 d0_source 0 pwl(0 {vdd} 120.000n {vdd} 122.000n 0 2153.125n 0 2155.125n {vdd} 4026.250n {vdd} 4028.250n 0 6059.375n 0 6061.375n {vdd} 7932.500n {vdd} 7934.500n 0 9965.625n 0 9967.625n {vdd} 11838.750n {vdd} 11840.750n 0 21684.375n 0 21686.375n {vdd} 23557.500n {vdd} 23559.500n 0 29496.875n 0 29498.875n {vdd} 31370.000n {vdd} 31372.000n 0 41215.625n 0 41217.625n {vdd} 43088.750n {vdd} 43090.750n 0 49028.125n 0 49030.125n {vdd} 50901.250n {vdd} 50903.250n 0 60746.875n 0 60748.875n {vdd} 62620.000n {vdd} 62622.000n 0 68559.375n 0 68561.375n {vdd} 70432.500n {vdd} 70434.500n 0)
-rd0 d0_source d0 1k
-vd0b d0b_source 0 pwl(0 0 120.000n 0 122.000n {vdd} 2153.125n {vdd} 2155.125n 0 4026.250n 0 4028.250n {vdd} 6059.375n {vdd} 6061.375n 0 7932.500n 0 7934.500n {vdd} 9965.625n {vdd} 9967.625n 0 11838.750n 0 11840.750n {vdd} 21684.375n {vdd} 21686.375n 0 23557.500n 0 23559.500n {vdd} 29496.875n {vdd} 29498.875n 0 31370.000n 0 31372.000n {vdd} 41215.625n {vdd} 41217.625n 0 43088.750n 0 43090.750n {vdd} 49028.125n {vdd} 49030.125n 0 50901.250n 0 50903.250n {vdd} 60746.875n {vdd} 60748.875n 0 62620.000n 0 62622.000n {vdd} 68559.375n {vdd} 68561.375n 0 70432.500n 0 70434.500n {vdd})
-rd0b d0b_source d0b 1k
+* Reset the loop for two periods, releasing it in the middle of phase 1
+vreset reset 0 pwl(0 {vdd} {resetend} {vdd} {resetend+5n} 0)
+rreset reset rst 1k
 
-* Reset for the first two periods, released as p2 falls
-vrstd rstd_source 0 pwl(0 {vdd} 7912.500n {vdd} 7914.500n 0)
-rrstd rstd_source rstd 1k
-vrstdb rstdb_source 0 pwl(0 0 7912.500n 0 7914.500n {vdd})
-rrstdb rstdb_source rstdb 1k
+* Drive the bits that the ideal loop makes for 0.5 V, one a period from period 0: 00011010110101
+* The first two fall in reset. Each bit moves bitdelay after the clock's rising edge, which is after p2d has
+* fallen, and holds until the next one, as the comparator's SR latch holds it.
+vbit bit 0 pwl(0 0
++ {clockstart+3*period+bitdelay} 0 {clockstart+3*period+bitdelay+5n} {vdd}
++ {clockstart+5*period+bitdelay} {vdd} {clockstart+5*period+bitdelay+5n} 0
++ {clockstart+6*period+bitdelay} 0 {clockstart+6*period+bitdelay+5n} {vdd}
++ {clockstart+7*period+bitdelay} {vdd} {clockstart+7*period+bitdelay+5n} 0
++ {clockstart+8*period+bitdelay} 0 {clockstart+8*period+bitdelay+5n} {vdd}
++ {clockstart+10*period+bitdelay} {vdd} {clockstart+10*period+bitdelay+5n} 0
++ {clockstart+11*period+bitdelay} 0 {clockstart+11*period+bitdelay+5n} {vdd}
++ {clockstart+12*period+bitdelay} {vdd} {clockstart+12*period+bitdelay+5n} 0
++ {clockstart+13*period+bitdelay} 0 {clockstart+13*period+bitdelay+5n} {vdd})
+rbit bit q 1k
 
-* Both integrators on the generator
+* Decode the bit into the DAC lines
+xfeedback q rst p2d bitout d1 d1b d0 d0b rstd rstdb vdd 0 dac
+
+* Load the lines as the modulator's top level does, and bitout with the decimator input
+xwire_clk clk 0 cparasitic C=20f
+xwire_rst rst 0 cparasitic C=20f
+xwire_p1 p1 0 cparasitic C=40f
+xwire_p1b p1b 0 cparasitic C=40f
+xwire_p1d p1d 0 cparasitic C=40f
+xwire_p1db p1db 0 cparasitic C=40f
+xwire_p2 p2 0 cparasitic C=40f
+xwire_p2b p2b 0 cparasitic C=40f
+xwire_p2d p2d 0 cparasitic C=40f
+xwire_p2db p2db 0 cparasitic C=40f
+xwire_d1 d1 0 cparasitic C=30f
+xwire_d1b d1b 0 cparasitic C=30f
+xwire_d0 d0 0 cparasitic C=30f
+xwire_d0b d0b 0 cparasitic C=30f
+xwire_rstd rstd 0 cparasitic C=30f
+xwire_rstdb rstdb 0 cparasitic C=30f
+xwire_clkcmp clkcmp 0 cparasitic C=15f
+xwire_q q 0 cparasitic C=10f
+xwire_bitout bitout 0 cparasitic C=20f
+
+* Load the generator with both integrators and the comparator
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/refcore.spice
 xintegrator1 vin x1 vcm vref p1 p1b p1d p1db p2 p2b d1 d1b d0 d0b rstd rstdb ib1 vdd 0 integrator1
 xintegrator2 x1 x2 vcm vref p1 p1b p1d p1db p2 p2b p2d p2db d1 d1b d0 d0b rstd rstdb ib2 vdd 0 integrator2
-xcore vrefin x2 clkcmp ib3 q qb vref vcm core_vdd 0 refcore
+xcore vrefin x2 clkcmp ib3 decision decisionb vref vcm core_vdd 0 refcore
 
-.save v(vref) v(vcm) v(vrefin) v(x1) v(x2) i(vcore)
+* Load the comparator's own decision with its wire and the DAC logic's input gates
+xwire_decision decision 0 cparasitic C=10f
+xdecision_load_p decision_load decision vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+xdecision_load_n decision_load decision 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* Shunt every node with 1 TOhm and tighten the truncation error
-* Without these, some mismatch samples stopped with timestep too small at a clkcmp edge under the 20 ns step limit.
-.option rshunt=1e12 trtol=1
+.save v(vref) v(vcm) v(vrefin) v(p1) v(p2) v(p2d) v(d1) v(d0) i(vcore)
+
+* Start the phases in their clock-low state
+* Without this guess the operating point failed at ss_cold in 4 of 12 mismatch samples.
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1d)=0 v(p1db)={vdd} v(p2)={vdd} v(p2b)=0 v(p2d)={vdd} v(p2db)=0 v(clkcmp)=0
+
+* Mark a step breakpoint every 4 ns for 208 ns from each clock edge
+* The clock generator's slow internal edges carry charges below ngspice's charge tolerance, so without these
+* points a step can cross one and stall with timestep too small, as in the whole-modulator run.
+vmarker_rise marker_rise 0 pwl(0n 0 4n 1u 8n 0 12n 1u 16n 0 20n 1u 24n 0 28n 1u 32n 0
++ 36n 1u 40n 0 44n 1u 48n 0 52n 1u 56n 0 60n 1u 64n 0 68n 1u
++ 72n 0 76n 1u 80n 0 84n 1u 88n 0 92n 1u 96n 0 100n 1u 104n 0
++ 108n 1u 112n 0 116n 1u 120n 0 124n 1u 128n 0 132n 1u 136n 0 140n 1u
++ 144n 0 148n 1u 152n 0 156n 1u 160n 0 164n 1u 168n 0 172n 1u 176n 0
++ 180n 1u 184n 0 188n 1u 192n 0 196n 1u 200n 0 204n 1u 208n 0 {period} 0) r=0 td={clockstart-4n}
+rmarker_rise marker_rise 0 1meg
+vmarker_fall marker_fall 0 pwl(0n 0 4n 1u 8n 0 12n 1u 16n 0 20n 1u 24n 0 28n 1u 32n 0
++ 36n 1u 40n 0 44n 1u 48n 0 52n 1u 56n 0 60n 1u 64n 0 68n 1u
++ 72n 0 76n 1u 80n 0 84n 1u 88n 0 92n 1u 96n 0 100n 1u 104n 0
++ 108n 1u 112n 0 116n 1u 120n 0 124n 1u 128n 0 132n 1u 136n 0 140n 1u
++ 144n 0 148n 1u 152n 0 156n 1u 160n 0 164n 1u 168n 0 172n 1u 176n 0
++ 180n 1u 184n 0 188n 1u 192n 0 196n 1u 200n 0 204n 1u 208n 0 {period} 0) r=0 td={clockstart+period/2-4n}
+rmarker_fall marker_fall 0 1meg
+
+* Shunt every node with 1 TOhm
+* Without it, some mismatch samples stopped with timestep too small at a clkcmp edge.
+.option rshunt=1e12
 
 .control
-tran 20n 70412.500n
+let stop = clockstart + (periods + 0.1)*period
+tran 20n $&stop
+rusage trantime tranpoints
 
-* Means over the last eight periods
-meas tran vref_mean avg v(vref) from=39162.500n to=70412.500n
-meas tran vrefin_mean avg v(vrefin) from=39162.500n to=70412.500n
-meas tran vcm_mean avg v(vcm) from=39162.500n to=70412.500n
-meas tran core_current avg i(vcore) from=39162.500n to=70412.500n
+* Count every measure that fails, so that no figure rests on one
+* ngspice keeps a vector's old value when a measure fails, so each is preset to a value it cannot take.
+let failures = 0
+let high = 0.9*supply
+let half = 0.5*supply
+let low = 0.1*supply
 
-* vref at the end of each phase 2, and vcm at the end of each phase 1
-meas tran vref_end0 find v(vref) at=43063.750n
-meas tran vcm_end0 find v(vcm) at=41110.625n
-meas tran vref_end1 find v(vref) at=46970.000n
-meas tran vcm_end1 find v(vcm) at=45016.875n
-meas tran vref_end2 find v(vref) at=50876.250n
-meas tran vcm_end2 find v(vcm) at=48923.125n
-meas tran vref_end3 find v(vref) at=54782.500n
-meas tran vcm_end3 find v(vcm) at=52829.375n
-meas tran vref_end4 find v(vref) at=58688.750n
-meas tran vcm_end4 find v(vcm) at=56735.625n
-meas tran vref_end5 find v(vref) at=62595.000n
-meas tran vcm_end5 find v(vcm) at=60641.875n
-meas tran vref_end6 find v(vref) at=66501.250n
-meas tran vcm_end6 find v(vcm) at=64548.125n
-meas tran vref_end7 find v(vref) at=70407.500n
-meas tran vcm_end7 find v(vcm) at=68454.375n
+* Average vref, vrefin, vcm and the core current over the last eight periods
+let window_start = clockstart + (periods - 8)*period
+let window_stop = clockstart + periods*period
+let vref_mean = -1
+let vrefin_mean = -1
+let vcm_mean = -1
+let core_current = 1
+meas tran vref_mean avg v(vref) from=$&window_start to=$&window_stop
+meas tran vrefin_mean avg v(vrefin) from=$&window_start to=$&window_stop
+meas tran vcm_mean avg v(vcm) from=$&window_start to=$&window_stop
+meas tran core_current avg i(vcore) from=$&window_start to=$&window_stop
+if vref_mean lt 0 or vrefin_mean lt 0 or vcm_mean lt 0 or core_current gt 0
+  let failures = failures + 1
+end
 
-* Residue of vref per pC of phase-2 DAC charge
+* Find the residues of every period after reset at the clock generator's own edges
+* vcm is sampled as p1 and p2 start to fall. Each period is sorted by the DAC level of the phase 2 before it,
+* read from d1 and d0 themselves. vref is taken at the end of each of the last eight phases 2, sorted by that
+* phase's own level.
+let worst_zero = 0
+let worst_one = 0
+let count_zero = 0
+let count_one = 0
+let vref_zero = 0
+let vref_one = 0
+let count_vref_zero = 0
+let count_vref_one = 0
+let index = 2
+while index lt periods
+  let period_start = clockstart + index*period
+  let p1_count = index + 1
+  let p2_count = index + 2
+  let p1_end = -1
+  let p2_end = -1
+  meas tran p1_end when v(p1)=$&high fall=$&p1_count
+  meas tran p2_end when v(p2)=$&high fall=$&p2_count
+  if p1_end lt period_start + 0.3*period or p1_end gt period_start + 0.7*period
+    let failures = failures + 1
+    echo "refgen: phase 1 of period $&index does not end in its period"
+  end
+  if p2_end lt period_start + period or p2_end gt period_start + 1.2*period
+    let failures = failures + 1
+    echo "refgen: phase 2 of period $&index does not end in its period"
+  end
+
+  * Check that the bit moves inside the gap, with p2d low
+  let p2d_count = index + 1
+  let p2d_fall = -1
+  let p2d_rise = -1
+  meas tran p2d_fall when v(p2d)=$&half fall=$&p2d_count
+  meas tran p2d_rise when v(p2d)=$&half rise=$&p2d_count
+  if p2d_fall lt period_start or p2d_fall gt period_start + bitdelay or p2d_rise lt period_start + bitdelay + 5e-9
+    let failures = failures + 1
+    echo "refgen: the bit of period $&index moves while p2d is high"
+  end
+
+  * Read the DAC level of the phase 2 before, and of this period's own phase 2
+  let before = period_start - 0.25*period
+  let after = p2_end - 0.25*period
+  let d1_before = -1
+  let d0_before = -1
+  let d1_after = -1
+  let d0_after = -1
+  meas tran d1_before find v(d1) at=$&before
+  meas tran d0_before find v(d0) at=$&before
+  meas tran d1_after find v(d1) at=$&after
+  meas tran d0_after find v(d0) at=$&after
+  let one_before = (d1_before gt high) and (d0_before lt low) and (d0_before gt -0.5)
+  let zero_before = (d0_before gt high) and (d1_before lt low) and (d1_before gt -0.5)
+  let one_after = (d1_after gt high) and (d0_after lt low) and (d0_after gt -0.5)
+  let zero_after = (d0_after gt high) and (d1_after lt low) and (d1_after gt -0.5)
+  if (one_before + zero_before) ne 1 or (one_after + zero_after) ne 1
+    let failures = failures + 1
+    echo "refgen: d1 and d0 do not hold one level around period $&index"
+  end
+
+  * Sample vcm at both ends and sort the residue by the bit before
+  let vcm_p1 = -1
+  let vcm_p2 = -1
+  let vref_p2 = -1
+  meas tran vcm_p1 find v(vcm) at=$&p1_end
+  meas tran vcm_p2 find v(vcm) at=$&p2_end
+  meas tran vref_p2 find v(vref) at=$&p2_end
+  if vcm_p1 lt 0 or vcm_p2 lt 0 or vref_p2 lt 0
+    let failures = failures + 1
+  end
+  let residue = abs(vcm_p1 - vcm_p2)*1e3
+  if one_before
+    echo "refgen: period $&index after a 1, vcm residue $&residue mV"
+    let count_one = count_one + 1
+    if residue gt worst_one
+      let worst_one = residue
+    end
+  else
+    echo "refgen: period $&index after a 0, vcm residue $&residue mV"
+    let count_zero = count_zero + 1
+    if residue gt worst_zero
+      let worst_zero = residue
+    end
+  end
+  if index ge periods - 8
+    if one_after
+      let vref_one = vref_one + vref_p2
+      let count_vref_one = count_vref_one + 1
+    else
+      let vref_zero = vref_zero + vref_p2
+      let count_vref_zero = count_vref_zero + 1
+    end
+  end
+  let index = index + 1
+end
+
+* Check that both bits occur in both sets
+if count_zero lt 1 or count_one lt 1 or count_vref_zero lt 1 or count_vref_one lt 1
+  let failures = failures + 1
+  echo "refgen: the pattern lacks a 0 or a 1"
+end
+
+* Report only when every check held
+if failures gt 0
+  echo "Error: refgen: $&failures checks failed, so no figures are printed"
+  quit 1
+end
+
+* Scale the vref residue to the phase-2 DAC charge
 * A one draws C1 (0.35 pF) from 0.5 V to vref and one C4 half (22.5 fF) from 0 V, 0.123 pC in all.
-let vref_one = (vref_end1 + vref_end3 + vref_end4 + vref_end6)/4
-let vref_zero = (vref_end0 + vref_end2 + vref_end5 + vref_end7)/4
-let vref_residue_mv_per_pc = abs(vref_zero - vref_one)*1e3/0.123
+let vref_residue_mv_per_pc = abs(vref_zero/count_vref_zero - vref_one/count_vref_one)*1e3/0.123
 
-* Spread of vcm at the phase-1 sampling instants
-let vcm_sampled = (vcm_end0 + vcm_end1 + vcm_end2 + vcm_end3 + vcm_end4 + vcm_end5 + vcm_end6 + vcm_end7)/8
-let vcm_residue_mv = 0
-if abs(vcm_end0 - vcm_sampled)*1e3 > vcm_residue_mv
-  let vcm_residue_mv = abs(vcm_end0 - vcm_sampled)*1e3
-end
-if abs(vcm_end1 - vcm_sampled)*1e3 > vcm_residue_mv
-  let vcm_residue_mv = abs(vcm_end1 - vcm_sampled)*1e3
-end
-if abs(vcm_end2 - vcm_sampled)*1e3 > vcm_residue_mv
-  let vcm_residue_mv = abs(vcm_end2 - vcm_sampled)*1e3
-end
-if abs(vcm_end3 - vcm_sampled)*1e3 > vcm_residue_mv
-  let vcm_residue_mv = abs(vcm_end3 - vcm_sampled)*1e3
-end
-if abs(vcm_end4 - vcm_sampled)*1e3 > vcm_residue_mv
-  let vcm_residue_mv = abs(vcm_end4 - vcm_sampled)*1e3
-end
-if abs(vcm_end5 - vcm_sampled)*1e3 > vcm_residue_mv
-  let vcm_residue_mv = abs(vcm_end5 - vcm_sampled)*1e3
-end
-if abs(vcm_end6 - vcm_sampled)*1e3 > vcm_residue_mv
-  let vcm_residue_mv = abs(vcm_end6 - vcm_sampled)*1e3
-end
-if abs(vcm_end7 - vcm_sampled)*1e3 > vcm_residue_mv
-  let vcm_residue_mv = abs(vcm_end7 - vcm_sampled)*1e3
+* Take the worst vcm residue after a 0 and after a 1
+let vcm_residue_zero_mv = worst_zero
+let vcm_residue_one_mv = worst_one
+let vcm_residue_mv = worst_zero
+if worst_one gt worst_zero
+  let vcm_residue_mv = worst_one
 end
 
-* Errors of the means
+* Compare the means with their targets
 let vref_error_pct = abs(vref_mean - vrefin_mean)/vrefin_mean*100
 let vcm_error_pct = abs(vcm_mean - 0.55)/0.55*100
 let core_current_ua = -core_current*1e6
-print vref_error_pct vcm_error_pct vref_residue_mv_per_pc vcm_residue_mv core_current_ua
+print vref_error_pct vcm_error_pct vref_residue_mv_per_pc vcm_residue_zero_mv vcm_residue_one_mv vcm_residue_mv
+print core_current_ua count_zero count_one
 .endc
 .end
