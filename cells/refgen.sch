@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Reference generator: 800 mV buffer, divider, class-AB vcm follower} -600 -900 0 0 0.5 0.5 {}
+T {Reference generator: 800 mV buffer, divider, vcm follower} -600 -900 0 0 0.5 0.5 {}
 C {ipin.sym} -560 -760 0 0 {name=p1 lab=vrefin}
 C {ipin.sym} -560 -720 0 0 {name=p2 lab=fbref}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=fbcm}
@@ -26,12 +26,12 @@ C {lab_pin.sym} -100 -570 0 1 {name=l6 lab=tailr}
 C {lab_pin.sym} -100 -510 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -100 -540 0 1 {name=l8 lab=vss}
 T {three times M1: vref amplifier tail, keeps the gp pole high} -50 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -380 0 0 {name=M3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -380 0 0 {name=M3 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -380 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} -100 -410 0 1 {name=l10 lab=tailc}
 C {lab_pin.sym} -100 -350 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -100 -380 0 1 {name=l12 lab=vss}
-T {three times M1: follower tail, keeps the ga pole high} -50 -390 0 0 0.2 0.2 {}
+T {four fingers of M1: 450 nA follower tail} -50 -390 0 0 0.2 0.2 {}
 T {vref buffer} 560 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -700 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -700 0 0 {name=l13 lab=fbref}
@@ -157,47 +157,36 @@ C {lab_pin.sym} -100 210 0 1 {name=l88 lab=dc2}
 C {lab_pin.sym} -100 270 0 1 {name=l89 lab=tailc}
 C {lab_pin.sym} -100 240 0 1 {name=l90 lab=vss}
 T {matched to M9} -50 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 400 0 0 {name=M11 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 400 0 0 {name=M11 l=1u w=4.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 400 0 0 {name=l91 lab=dc2}
 C {lab_pin.sym} -100 370 0 1 {name=l92 lab=vdd}
 C {lab_pin.sym} -100 430 0 1 {name=l93 lab=dc2}
 C {lab_pin.sym} -100 400 0 1 {name=l94 lab=vdd}
-T {diode load, 1.3 mV sigma} -50 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 560 0 0 {name=M12 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, 15 fingers of 0.3u: one share in 15 goes to M15} -50 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 560 0 0 {name=M12 l=1u w=4.2u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 560 0 0 {name=l95 lab=dc2}
 C {lab_pin.sym} -100 530 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} -100 590 0 1 {name=l97 lab=ga}
 C {lab_pin.sym} -100 560 0 1 {name=l98 lab=vdd}
-T {mirror of M11} -50 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 720 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {14 fingers: with M15 it matches M11, so ga rests at dc2} -50 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 720 0 0 {name=M13 l=1u w=8.4u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 720 0 0 {name=l99 lab=ga}
 C {lab_pin.sym} -100 690 0 1 {name=l100 lab=vdd}
 C {lab_pin.sym} -100 750 0 1 {name=l101 lab=vcm}
 C {lab_pin.sym} -100 720 0 1 {name=l102 lab=vdd}
-T {a third of M11 at a third of its current, so ga rests near the diode voltage} -50 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 880 0 0 {name=M14 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 880 0 0 {name=l103 lab=gq}
+T {28 fingers: the finger current of M11 at the 380 nA of M14, so ga rests at dc2} -50 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 880 0 0 {name=M14 l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 880 0 0 {name=l103 lab=ib}
 C {lab_pin.sym} -100 850 0 1 {name=l104 lab=vcm}
 C {lab_pin.sym} -100 910 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} -100 880 0 1 {name=l106 lab=vss}
-T {0.3 x M1: small sink at rest, small gate on ga} -50 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 370 0 1 {name=l107 lab=ga}
-C {lab_pin.sym} 600 430 0 1 {name=l108 lab=gq}
-T {0.22 pF: ga steps reach the sink gate, so the output pushes and pulls} 670 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 620 0 0 {name=R21 w=0.5u l=105.6u model=rhigh body=vss spiceprefix=X b=7 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
-C {lab_pin.sym} 600 590 0 1 {name=l109 lab=ib}
-C {lab_pin.sym} 600 650 0 1 {name=l110 lab=q1}
-T {2.5 MOhm each: 10 MOhm with C6 holds the sink bias over a period} 670 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 860 620 0 0 {name=R22 w=0.5u l=105.6u model=rhigh body=vss spiceprefix=X b=7 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
-C {lab_pin.sym} 860 590 0 1 {name=l111 lab=q1}
-C {lab_pin.sym} 860 650 0 1 {name=l112 lab=q2}
-C {sg13g2_pr/rhigh.sym} 1120 620 0 0 {name=R23 w=0.5u l=105.6u model=rhigh body=vss spiceprefix=X b=7 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
-C {lab_pin.sym} 1120 590 0 1 {name=l113 lab=q2}
-C {lab_pin.sym} 1120 650 0 1 {name=l114 lab=q3}
-C {sg13g2_pr/rhigh.sym} 1380 620 0 0 {name=R24 w=0.5u l=105.6u model=rhigh body=vss spiceprefix=X b=7 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
-C {lab_pin.sym} 1380 590 0 1 {name=l115 lab=q3}
-C {lab_pin.sym} 1380 650 0 1 {name=l116 lab=gq}
+T {three fingers of M1: 380 nA sink removes 0.175 pC in 0.5 us} -50 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 1040 0 0 {name=M15 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -140 1040 0 0 {name=l125 lab=ga}
+C {lab_pin.sym} -100 1010 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} -100 1070 0 1 {name=l127 lab=ga}
+C {lab_pin.sym} -100 1040 0 1 {name=l128 lab=vdd}
+T {one finger as a diode on ga: first-stage gain near 12, ga pole near 2 MHz} -50 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 880 0 0 {name=C7 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 850 0 1 {name=l117 lab=vcm}
 C {lab_pin.sym} 600 910 0 1 {name=l118 lab=vss}
