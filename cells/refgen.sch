@@ -31,7 +31,7 @@ C {lab_pin.sym} -140 -380 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} -100 -410 0 1 {name=l10 lab=tailc}
 C {lab_pin.sym} -100 -350 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -100 -380 0 1 {name=l12 lab=vss}
-T {four fingers of M1: 450 nA follower tail} -50 -390 0 0 0.2 0.2 {}
+T {four fingers of M1: 450 nA follower tail, so M15 holds the ga pole near 2 MHz} -50 -390 0 0 0.2 0.2 {}
 T {vref buffer} 560 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -700 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -700 0 0 {name=l13 lab=fbref}
