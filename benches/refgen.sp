@@ -139,8 +139,8 @@ end
 
 * Find the residues of every period after reset at the clock generator's own edges
 * vcm is sampled as p1 and p2 start to fall. Each period is sorted by the DAC level of the phase 2 before it,
-* read from d1 and d0 themselves. vref is taken at the end of each of the last eight phases 2, sorted by that
-* phase's own level.
+* read from d1 and d0 themselves and checked against the bits of vbit. vref is taken at the end of each of the
+* last eight phases 2, sorted by that phase's own level.
 let worst_zero = 0
 let worst_one = 0
 let count_zero = 0
@@ -149,6 +149,11 @@ let vref_zero = 0
 let vref_one = 0
 let count_vref_zero = 0
 let count_vref_one = 0
+compose pattern values 0 0 0 1 1 0 1 0 1 1 0 1 0 1
+if length(pattern) ne periods
+  let failures = failures + 1
+  echo "refgen: the bit pattern does not cover the run"
+end
 let index = 2
 while index lt periods
   let period_start = clockstart + index*period
@@ -196,6 +201,10 @@ while index lt periods
   if (one_before + zero_before) ne 1 or (one_after + zero_after) ne 1
     let failures = failures + 1
     echo "refgen: d1 and d0 do not hold one level around period $&index"
+  end
+  if one_before ne pattern[index - 1] or one_after ne pattern[index]
+    let failures = failures + 1
+    echo "refgen: the DAC lines around period $&index do not follow the ideal loop's bits"
   end
 
   * Sample vcm at both ends and sort the residue by the bit before
