@@ -72,7 +72,6 @@ xwire_bitout bitout 0 cparasitic C=20f
 * Load the generator with both integrators and the comparator
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
-.include ../spice/refcore.spice
 xintegrator1 vin x1 vcm vref p1 p1b p1d p1db p2 p2b d1 d1b d0 d0b rstd rstdb ib1 vdd 0 integrator1
 xintegrator2 x1 x2 vcm vref p1 p1b p1d p1db p2 p2b p2d p2db d1 d1b d0 d0b rstd rstdb ib2 vdd 0 integrator2
 xcore vrefin x2 clkcmp ib3 decision decisionb vref vcm core_vdd 0 refcore
