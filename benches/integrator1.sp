@@ -70,19 +70,20 @@ xwire_bitout bitout 0 cparasitic C=20f
 .control
 let period = 3.90625e-6
 let clockstart = 6e-6
-let first = 28
+let first = 20
 let periods = 32
 let stop = clockstart + (first + periods)*period + 50n
 tran 20n $&stop 0 20n
 
 * Sample 10 ns ahead of each clock edge, before any phase moves
+* Each measure writes nothing when it succeeds, and a failed one still reports its error.
 * x1 is taken against vcm at the end of phase 2, so that a slow move of vcm drops out.
 let at = clockstart + first*period - 10n
-meas tran x1_start find v(x1) at=$&at
-meas tran vcm_start find v(vcm) at=$&at
+meas tran x1_start find v(x1) at=$&at > /dev/null
+meas tran vcm_start find v(vcm) at=$&at > /dev/null
 let at = clockstart + (first + periods)*period - 10n
-meas tran x1_stop find v(x1) at=$&at
-meas tran vcm_stop find v(vcm) at=$&at
+meas tran x1_stop find v(x1) at=$&at > /dev/null
+meas tran vcm_stop find v(vcm) at=$&at > /dev/null
 let held_drift = (x1_stop - vcm_stop) - (x1_start - vcm_start)
 
 * Sample vin and vcm at the end of each phase 1, vref and vcm at the end of each phase 2
@@ -95,11 +96,11 @@ let found = 0
 let index = first
 while index < first + periods
   let at = clockstart + index*period + period/2 - 10n
-  meas tran vin_$&index find v(vin) at=$&at
-  meas tran vcm_sampled_$&index find v(vcm) at=$&at
+  meas tran vin_$&index find v(vin) at=$&at > /dev/null
+  meas tran vcm_sampled_$&index find v(vcm) at=$&at > /dev/null
   let at = clockstart + (index + 1)*period - 10n
-  meas tran vref_$&index find v(vref) at=$&at
-  meas tran vcm_held_$&index find v(vcm) at=$&at
+  meas tran vref_$&index find v(vref) at=$&at > /dev/null
+  meas tran vcm_held_$&index find v(vcm) at=$&at > /dev/null
   let vin_sum = vin_sum + vin_$&index
   let vcm_step_sum = vcm_step_sum + vcm_held_$&index - vcm_sampled_$&index
   let found = found + 1 + 0*(vin_$&index + vcm_held_$&index + vcm_sampled_$&index + vref_$&index)
