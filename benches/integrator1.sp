@@ -2,7 +2,6 @@ First integrator input offset
 
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
-.include ../spice/refcore.spice
 
 * Supply ramp, clock start, end of reset, and the bit's delay after each rising clock edge
 .param ramp=5u period=3.90625u clockstart=6u resetend={clockstart + 4.25*period} bitdelay=60n
@@ -34,11 +33,17 @@ xbias ib1 ib2 ib3 vdd 0 bias
 xclock clk p1 p1b p1d p1db p2 p2b p2d p2db clkcmp vdd 0 clkgen
 xfeedback q rst p2d bitout d1 d1b d0 d0b rstd rstdb vdd 0 dac
 
-* First integrator, loaded by the second and fed by the reference core
-* The core's comparator works on x2 as in the modulator, but its bit is not used.
+* First integrator, loaded by the second and fed by the reference generator
 xintegrator1 vin x1 vcm vref p1 p1b p1d p1db p2 p2b d1 d1b d0 d0b rstd rstdb ib1 vdd 0 integrator1
-xintegrator2 x1 x2 vcm vref p1 p1b p1d p1db p2 p2b p2d p2db d1 d1b d0 d0b rstd rstdb ib2 vdd 0 integrator2
-xcore vrefin x2 clkcmp ib3 decision decisionb vref vcm vdd 0 refcore
+xintegrator2 x1 x2 vcm vref p1 p1b p1d p1db p2 p2b p2d p2db d1 d1b d0 d0b hold holdb ib2 vdd 0 integrator2
+xgenerator vrefin vref vcm vref vcm ib3 vdd 0 refgen
+
+* Hold the second integrator in reset
+* With the bit alternating, x2 would run into a rail within the window. Held, its C3 still samples x1 in phase 1
+* and its C3 and C4 still load vcm and vref exactly as in the modulator.
+vhold holdsource 0 pwl(0 0 {ramp} {vdd})
+rhold holdsource hold 1k
+rholdb holdb 0 1k
 
 * Wire loads as in the modulator
 xwire_clk clk 0 cparasitic C=20f
@@ -60,6 +65,10 @@ xwire_rstdb rstdb 0 cparasitic C=30f
 xwire_clkcmp clkcmp 0 cparasitic C=15f
 xwire_q q 0 cparasitic C=10f
 xwire_bitout bitout 0 cparasitic C=20f
+xwire_hold hold 0 cparasitic C=30f
+xwire_holdb holdb 0 cparasitic C=30f
+xwire_core_vref vref 0 cparasitic C=20f
+xwire_core_vcm vcm 0 cparasitic C=30f
 
 .save v(x1) v(vin) v(vref) v(vcm)
 

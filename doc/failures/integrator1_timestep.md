@@ -1,0 +1,24 @@
+# Offset bench stalling at clock generator edges
+
+The first version of the integrator1 bench ran from an operating point with a steady supply, under the configuration's
+method=gear and reltol=1e-4 and a 20 ns step limit. At tt it stopped with "timestep too small" at 65.5 us, 70 ns after
+a falling clock edge, where the slow chain ahead of p2 switches. With a 5 ns step limit it stopped at 98.7 us instead,
+12 ns after a rising clock edge, where p2d falls. Both failures are of the kind described in the note on whole-modulator
+stalls.
+
+A 1 TOhm shunt on every node with trtol=1, as in the refgen bench, took the same run at tt through in 252 CPU s.
+
+With that option, the operating point with a steady supply then failed at ss_cold after gmin and source stepping. The
+bench now ramps the supply from 0 V in 5 us, as the convert bench does. Because the vcm follower then takes about 20
+periods to settle at ss_cold (vcm moved by 12 mV over a window that started 8 periods after reset), the 32-period window
+starts 20 periods after reset, where vcm moves by less than 2 mV. The bench takes x1 against vcm, so the error left from
+that move is below 0.02 mV of offset.
+
+Two later runs stopped in period 49 after the clock started: one at ff_hot with the first cut of the OTA's mirror level
+shift, which was ringing (see the note on the mirror follower), and one at ss_hot with the final circuit, 27 ns after a
+rising edge. With the bit alternating, x1 averages about 30 mV below vcm, and the second integrator integrates that
+difference, so x2 had run into the lower rail of OTA2 long before (it was at 0.48 V five periods after reset at
+ff_hot). The bench now holds the second integrator in reset. Its C3 still samples x1 in phase 1 and its capacitors
+still load vcm and vref as in the modulator, and x2 stays at vcm. The comparator, whose input would then sit at its
+threshold, is left out, and the reference generator runs on its own with the core's wire loads. The same run at ss_hot
+then went through in 253 CPU s.
