@@ -10,8 +10,17 @@ Xdac1 vref bottom d1 d1b vdd vss tgate
 Xdac0 vss bottom d0 d0b vdd vss tgate
 
 * C1 top plate
-Xtop1 vcm top p1 p1b vdd vss tgate
-Xtop2 vg top p2 p2b vdd vss tgate
+* These switches touch the virtual ground, so they carry no dummies and their pMOS sit in an n-well on vcm.
+* Switch leakage into vg at 125 C acts as an input offset, and an on-state dummy or a p+ junction biased
+* against vdd leaks tens of picoamperes. Both switches are the same, so that their channel charges cancel.
+* nMOS L=0.25u: lowest on-resistance near 0.55 V, a third of the gate tunnelling of L=0.5u at ff_hot
+XMtop1n vcm p1 top vss sg13_lv_nmos w=0.3u l=0.25u
+* pMOS with its well on vcm: no body effect, no junction bias against vg, 130k at ss_cold
+XMtop1p vcm p1b top vcm sg13_lv_pmos w=0.3u l=0.5u
+* same as XMtop1n
+XMtop2n vg p2 top vss sg13_lv_nmos w=0.3u l=0.25u
+* same as XMtop1p
+XMtop2p vg p2b top vcm sg13_lv_pmos w=0.3u l=0.5u
 
 * C1, three units of 116.7 fF
 XC1a top bottom cap_cmim w=8.77u l=8.77u
@@ -44,7 +53,9 @@ XC2t vg x1 cap_cmim w=8.77u l=8.77u
 XCload x1 vss cap_cmim w=10.9u l=10.9u
 
 * Reset across C2
-Xreset vg x1 rstd rstdb vdd vss tgate
+* One small nMOS with its gate at 0 V in operation, so that no junction against vdd and no conducting dummy
+* sits on vg. At ss_cold it still has about 130k, which resets C2 within a period.
+XMreset vg rstd x1 vss sg13_lv_nmos w=0.15u l=0.5u
 
 * Wire loads, estimated from the 45 um C2 array, the MIM bottom plates and the run to the second integrator
 Xwire_vg vg vss cparasitic c=20f
