@@ -10,10 +10,10 @@ Xdac1 vref bottom d1 d1b vdd vss tgate
 Xdac0 vss bottom d0 d0b vdd vss tgate
 
 * C1 top plate
-* These switches touch the virtual ground, so they carry no dummies and their pMOS sit in an n-well on vcm.
-* Switch leakage into vg at 125 C acts as an input offset, and an on-state dummy or a p+ junction biased
-* against vdd leaks tens of picoamperes. Both switches are the same, so that their channel charges cancel.
-* nMOS L=0.25u: lowest on-resistance near 0.55 V, a third of the gate tunnelling of L=0.5u at ff_hot
+* Leakage into vg at 125 C acts as an input offset, and an on-state dummy or a p+ junction biased against vdd
+* leaks tens of picoamperes. These switches therefore carry no dummies, and their pMOS sit in an n-well on vcm.
+* Both are the same, so that their channel charges cancel.
+* nMOS L=0.25u: near the lowest on-resistance at tt, a third of the gate tunnelling of L=0.5u when on at ff_hot
 XMtop1n vcm p1 top vss sg13_lv_nmos w=0.3u l=0.25u
 * pMOS with its well on vcm: no body effect, no junction bias against vg, 130k at ss_cold
 XMtop1p vcm p1b top vcm sg13_lv_pmos w=0.3u l=0.5u
