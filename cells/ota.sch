@@ -121,13 +121,13 @@ C {lab_pin.sym} 2120 50 0 1 {name=l70 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2120 110 0 1 {name=l71 sig_type=std_logic lab=lowb}
 C {lab_pin.sym} 2120 80 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {W=8u keeps it in weak inversion} 2210 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M19 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M19 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=l73 sig_type=std_logic lab=mgate}
 C {lab_pin.sym} 1420 170 0 1 {name=l74 sig_type=std_logic lab=lowa}
 C {lab_pin.sym} 1420 230 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 200 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {1u/3u: W/L of the old 2u/6u, a quarter of the gate load on M21} 1510 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M20 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=6u for output resistance, 12 um2 for matching} 1510 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M20 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 200 0 0 {name=l77 sig_type=std_logic lab=mgate}
 C {lab_pin.sym} 2120 170 0 1 {name=l78 sig_type=std_logic lab=lowb}
 C {lab_pin.sym} 2120 230 0 1 {name=l79 sig_type=std_logic lab=vss}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1420 530 0 1 {name=l86 sig_type=std_logic lab=mgate}
 C {lab_pin.sym} 1420 590 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 560 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {copy of M1: ib into the follower} 1510 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 470 0 0 {name=C1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 470 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 440 0 1 {name=l89 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 2100 500 0 1 {name=l90 sig_type=std_logic lab=mgate}
-T {0.2 pF: carries mirror to mgate above a few MHz, so the mirror loop does not ring through the follower} 2160 460 0 0 0.2 0.2 {}
+T {0.49 pF: carries mirror to mgate above a few MHz, so the mirror loop does not ring through the follower} 2160 460 0 0 0.2 0.2 {}
