@@ -8,7 +8,8 @@ figure below comes from `signoff sim signoff/gazdel.toml integrator1 --corner C`
 |---|---|---|---|---|
 | first circuit | -0.16 | -0.01 | -1.22 | -4.51 |
 | switches on vg changed | -0.09 | -0.01 | -0.42 | -1.59 |
-| and OTA mirror level shift | +0.21 | +0.30 | +0.18 | -0.23 |
+| and OTA mirror level shift, M19 and M20 cut to 1u/3u | +0.21 | +0.30 | +0.18 | -0.23 |
+| and M19 and M20 back at 2u/6u | +0.19 | +0.26 | +0.15 | -0.22 |
 
 ## Leakage into the virtual ground
 
@@ -27,8 +28,8 @@ The top-plate switches now have no dummies, their pMOS sit in an n-well tied to 
 which tunnels a third as much as 0.5 um when on. The reset switch is one 0.15 um by 0.5 um nMOS. A dummy whose two ends
 sit on one node gives back within each cycle the charge that it takes, and the two top-plate switches are equal, so
 their channel charges largely cancel. At ss_cold, where leakage is negligible, the change moved the offset by less
-than 0.001 mV. What is left beyond the OTA's own DC offset is +0.12 to +0.16 mV at tt, ss_cold and ss_hot and near
-zero at ff_hot, from the switching itself. A first cut with 0.5 um nMOS gave -0.49 mV at ff_hot in a scratch copy of
+than 0.001 mV. What is left beyond the OTA's own DC offset is +0.12 to +0.17 mV at tt, ss_cold and ss_hot and
++0.03 mV at ff_hot, from the switching itself. A first cut with 0.5 um nMOS gave -0.49 mV at ff_hot in a scratch copy of
 the bench, from their on-state tunnelling.
 
 ## OTA offset

@@ -8,6 +8,8 @@ points a period instead of about 1000, and one such run stopped with "timestep t
 
 The mirror is a local loop that ota_loop does not break. Its unity-gain frequency is gm19 over the mirror node's
 capacitance, some tens of megahertz, and the follower's output pole (3 uS into the gates of M19 and M20) sat below it.
-A 0.2 pF cap_cmim from the mirror node to the follower's output now carries the signal past the follower above a few
-megahertz, so the follower sets only the DC shift. In the same transient the mirror node then moves by 0.03 mV in the
-quiet part of phase 1.
+A cap_cmim from the mirror node to the follower's output now carries the signal past the follower above a few
+megahertz, so the follower sets only the DC shift. With 1u/3u mirror devices 0.2 pF was enough: in the same transient
+the mirror node then moved by 0.03 mV in the quiet part of phase 1. With the final 2u/6u devices the capacitor is
+0.49 pF, and transients at ff_hot and ss_cold show at most 0.05 mV on OTA1's mirror node and about 1100 time points a
+period.

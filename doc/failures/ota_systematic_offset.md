@@ -14,12 +14,19 @@ outside CI, and it made the larger part of the first integrator's offset at ff_h
 | M19, M20 1u/6u | -0.83 | 53.1 | missed |
 | M19, M20 0.5u/6u | -0.62 | 47.7 | missed: too little gain left for the 50 dB loop-gain row |
 | M19, M20 1u/1u and 2u/2u | -3.98, -4.78 | 53.9, 55.1 | missed |
-| follower level shift, M19, M20 1u/3u | -0.25 | 56.5 | kept |
+| follower level shift, M19, M20 1u/3u | -0.25 | 56.5 | missed: random offset sigma up from 2.7 to 3.6 mV at tt |
+| follower level shift, M19, M20 2u/6u | -0.26 | 57.2 | kept |
 
 Both cascode and mirror devices cannot be saturated when the mirror's gate voltage is the only headroom, because at
 ff_hot that voltage is smaller than the two saturation voltages together. A source follower (M21, biased by a copy of
 the ib diode) now lifts the mirror node by its own Vgs above the gates of M19 and M20, so M17 keeps more than 0.15 V at
-every corner. With it, the offset at an output of 0.52 V is between -0.25 and +0.18 mV over the four corners. In
-`signoff sim signoff/gazdel.toml ota_loop` the loop gains move by at most 1.1 dB and the phase margins rise by 7 to
-11 degrees, because the smaller M19 and M20 put less capacitance on the mirror. The OTA draws about 0.1 uA more. The
-note on the mirror follower describes the bypass capacitor that the follower needs.
+every corner. With it, the offset at an output of 0.52 V is between -0.26 and +0.14 mV over the four corners, and the
+DC gain is unchanged. In `signoff sim signoff/gazdel.toml ota_loop` at the four corners the phase margins move by at
+most 1.5 degrees and stay above 64 degrees. The OTA draws about 0.1 uA more.
+
+The first follower version also cut M19 and M20 to 1u/3u, to keep the load on the follower small. In 12 mismatch
+samples of the OTA alone at tt (DC runs with the kit's mismatch models, seeds 1 to 12) that raised the random offset's
+sigma from 2.65 to 3.6 mV, and `signoff sim signoff/gazdel.toml integrator1 --corner tt --samples 12` gave a sigma of
+3.91 mV for the first integrator. M19 and M20 are back at 2u/6u (sigma 2.68 mV in the same DC samples), and the
+bypass capacitor of the follower was raised from 0.2 to 0.49 pF to suit their gates. The note on the mirror follower
+describes that capacitor.
