@@ -15,7 +15,7 @@ starts 20 periods after reset, where vcm moves by less than 2 mV. The bench take
 that move is below 0.02 mV of offset.
 
 Two later runs stopped in period 49 after the clock started: one at ff_hot with the first cut of the OTA's mirror level
-shift, which was ringing (see the note on the mirror follower), and one at ss_hot with the final circuit, 27 ns after a
+shift, which was ringing (see the note on the mirror follower), and one at ss_hot with the new switches and OTA, 27 ns after a
 rising edge. With the bit alternating, x1 averages about 30 mV below vcm, and the second integrator integrates that
 difference, so x2 had run into the lower rail of OTA2 long before (it was at 0.48 V five periods after reset at
 ff_hot). The bench now holds the second integrator in reset. Its C3 still samples x1 in phase 1 and its capacitors
