@@ -108,7 +108,14 @@ proc at {name term} {
         return [list [expr {$x0 + $k * $pitch}] $y0]
     }
     if {[regexp {^g(\d+)$} $term -> k]} {
-        return $terminal($name,G$k)
+        if {[info exists terminal($name,G$k)]} {
+            return $terminal($name,G$k)
+        }
+
+        # Gates joined by the generator carry one label: take the finger's centre
+        set x1 [lindex [at $name d$k] 0]
+        set x2 [lindex [at $name d[expr {$k + 1}]] 0]
+        return [list [expr {($x1 + $x2) / 2.0}] [lindex $terminal($name,G) 1]]
     }
     return $terminal($name,$term)
 }
@@ -463,7 +470,7 @@ proc comparator {kind} {
 # the rows, RY above the pMOS row, T between the rows and the capacitors
 set refgen_ptop 12.7
 array set channel {
-    RW {-0.9 -1.45 -2.0 -2.55}
+    RW {-0.9 -1.45 -2.0 -2.55 -3.1}
     RX {4.2 4.75 5.3 5.85 6.4 6.95 7.5}
     RY {13.6 14.15 14.7}
     T {16.35 16.9 17.45}
@@ -474,7 +481,7 @@ set drop_level 16.8
 set vcm_drop_level 15.0
 
 # Capacitors split the tier above the rows here: the buffer's to the left, the follower's to the right
-set cap_split 57.0
+set cap_split 60.0
 
 # Terminal x of a device
 proc tx {name term} {
@@ -546,9 +553,12 @@ proc refgen_buffer {} {
     nmos M1 [expr {[edge M2a right] + 0.6}] 0 1 2 1 {bottom left}
     nmos M2b [expr {[edge M1 right] + 0.6}] 0 1.5 2 1 {bottom left}
 
+    # Place the follower's tail and sink beside M2b, so that they mirror M1 closely
+    follower_bias [expr {[edge M2b right] + 0.6}]
+
     # Place the input pair (dummy, fbref, vrefin, vrefin, fbref, dummy, two fingers
     # each), its mirror above it in the same order, and the pass device
-    nmos buffer_input [expr {[edge M2b right] + 0.6}] 0 2 2 10 {bottom left}
+    nmos buffer_input [expr {[edge follower_bias right] + 0.6}] 0 2 2 10 {bottom left}
     pmos buffer_load [tx buffer_input d5] $refgen_ptop 0.75 1 10
     pmos M8 [expr {[edge buffer_load right] + 0.6}] $refgen_ptop 3 1 1 {top left}
 
@@ -567,11 +577,11 @@ proc refgen_buffer {} {
     riser $left [ch RW 1] [ch RX 0]
     riser $right [ch RW 1] [ch RX 0]
 
-    # Route ib: it leaves at the bottom edge and runs on to the follower
+    # Route ib to every gate of the mirror; it leaves at the bottom edge
     set ib [tx M1 D]
     track [ch RW 0] {{t M1 D} {r $ib}}
-    track [ch RX 3] {{r $ib} {t M2a G} {t M1 G} {t M2b G}}
-    riser $ib $port_level [ch T 1]
+    track [ch RX 3] [concat {{r $ib} {t M2a G} {t M1 G} {t M2b G}} [gate_taps follower_bias ib]]
+    riser $ib $port_level [ch RX 3]
 
     # Route the pair's drains to the mirror
     set dr1 [tx buffer_input d2]
@@ -679,13 +689,13 @@ proc refgen_buffer_passives {buffer} {
 
 # vcm follower sizes, as in its schematic; the section below is drawn from them
 array set follower {
-    M3 {w 3 l 2}
+    M3 {w 4 l 2 nf 4}
+    M14 {w 3 l 2 nf 3}
     M9 {w 8 l 2}
-    M11 {w 3 l 1}
-    M13 {w 1 l 1}
-    M14 {w 0.3 l 2}
-    C6 {w 12 l 12}
-    R21 {w 0.5 l 105.6 b 7}
+    M11 {w 4.5 l 1 nf 15}
+    M12 {w 4.2 l 1 nf 14}
+    M15 {w 0.3 l 1 nf 1}
+    M13 {w 8.4 l 1 nf 28}
     C7 {w 55 l 55}
 }
 
@@ -694,123 +704,269 @@ proc size {name key} {
     return [dict get $follower($name) $key]
 }
 
-# vcm follower: tail M3, input pair M9 and M10, pMOS mirror M11 and M12, output
-# M13 and M14, compensation C6, sink bias R21 to R24, and the vcm capacitors C7
-# to C10. M10 and M12 take the sizes of M9 and M11.
+# Finger width and length common to a group of devices
+proc unit {names} {
+    set widths [lsort -unique [lmap name $names {format %.3f [expr {[size $name w] / [size $name nf]}]}]]
+    set lengths [lsort -unique [lmap name $names {size $name l}]]
+    if {[llength $widths] > 1 || [llength $lengths] > 1} {
+        error "[join $names {, }] have no common finger"
+    }
+    return [list [lindex $widths 0] [lindex $lengths 0]]
+}
+
+# Check a finger order against the size table
+proc count_fingers {fingers names} {
+    foreach name $names {
+        set drawn [llength [lsearch -all -exact $fingers $name]]
+        if {$drawn != [size $name nf]} {
+            error "$name has $drawn fingers drawn against [size $name nf]"
+        }
+    }
+}
+
+# Nets of the strips and gates of fingers on one diffusion. Each finger has its
+# source on one side and its drain on the other, alternately, so a drain strip is
+# shared by two fingers of one net and an odd finger can only end the row. A dummy
+# has every terminal on one net. With first 0 the first finger drains to the left.
+proc strips {name fingers roles source first} {
+    global bank
+    set nets [lrepeat [expr {[llength $fingers] + 1}] {}]
+    set gates {}
+    set k 0
+    foreach finger $fingers {
+        set role [dict get $roles $finger]
+        set own [expr {[dict exists $role source] ? [dict get $role source] : $source}]
+        set drain [expr {$k + ($k + $first) % 2}]
+        foreach strip [list $drain [expr {2 * $k + 1 - $drain}]] net [list [dict get $role drain] $own] {
+            set old [lindex $nets $strip]
+            if {$old ne "" && $old ne $net} {
+                error "strip $strip of $name is both $old and $net"
+            }
+            lset nets $strip $net
+        }
+        lappend gates [dict get $role gate]
+        incr k
+    }
+    set bank($name,strips) $nets
+    set bank($name,gates) $gates
+}
+
+# Track taps on the strips of one net, between two x
+proc strip_taps {name net {from -1e6} {to 1e6}} {
+    global bank
+    set taps {}
+    foreach k [lsearch -all -exact $bank($name,strips) $net] {
+        set x [tx $name d$k]
+        if {$x > $from && $x < $to} {
+            lappend taps [list t $name d$k]
+        }
+    }
+    return $taps
+}
+
+proc gate_taps {name net} {
+    global bank
+    return [lmap k [lsearch -all -exact $bank($name,gates) $net] {list t $name g$k}]
+}
+
+# Follower tail M3 and sink M14: fingers of M1's size on one diffusion, in pairs
+# that alternate, with the odd finger of M14 at the end beside M2b
+proc follower_bias {x} {
+    set fingers {M14 M3 M3 M14 M14 M3 M3}
+    count_fingers $fingers {M3 M14}
+    lassign [unit {M3 M14}] w l
+    nmos follower_bias $x 0 $w $l [llength $fingers] {bottom left}
+    strips follower_bias $fingers {M3 {drain tailc gate ib} M14 {drain vcm gate ib}} vss 0
+    foreach tap [strip_taps follower_bias vss] {
+        tie follower_bias [lindex $tap 2] -0.2
+    }
+}
+
+# Mirror and output pMOS: M11, M12, M15 and M13 are fingers of one size in one
+# well, in two devices side by side, because the gates of each device join on one
+# poly band and these two bands are dc2 and ga. M11 and M12 alternate in pairs
+# along the mirror, so their centroids lie within a finger of each other, and M13
+# continues the row in the same pitch. The odd finger of M11 and the diode M15 sit
+# at the outer ends, each beside a dummy on its own drain net.
+set mirror_pairs {M12 M11 M11 M12 M12 M11 M11 M12 M12 M11 M11 M12 M12 M11}
+
+# The gates join on a poly band under the row, with contacts only where a strip
+# or a riser meets it, and the strips carry no vias of their own, because every
+# femtofarad on ga slows the recovery of vcm after a kick
+set band_options {guard 1 conn_gates 0 topc 0 botc 0 viasrc 0 viadrn 0 gbc 0 full_metal 0 diff_gate_space 0.5}
+
+proc follower_pmos {name x fingers roles} {
+    global refgen_ptop pmos_row band_options terminal
+    lassign [unit [lsort -unique [lsearch -all -inline -regexp $fingers {^M}]]] w l
+    lappend pmos_row $name
+    device $name sg13_lv_pmos $x $refgen_ptop {top left} w $w l $l nf [llength $fingers] {*}$band_options
+    strips $name $fingers $roles vdd 1
+
+    # Join the gates on a poly band clear of the diffusion
+    set strip [lindex [at $name d0] 1]
+    set top [expr {$strip - $w / 2.0 - 0.07}]
+    set band [expr {$top - 0.17}]
+    set terminal($name,G) [list [tx $name d0] $band]
+    set last [llength $fingers]
+    rect poly [expr {[tx $name d0] - 0.2}] [expr {$top - 0.34}] [expr {[tx $name d$last] + 0.2}] $top
+
+    # Tie the sources to the rail, and the diodes and dummies to the band, on metal1
+    foreach k [lsearch -all -exact $::bank($name,strips) vdd] {
+        lassign [at $name d$k] x y
+        vwire metal1 $x $y [expr {$refgen_ptop + 0.16}]
+    }
+    foreach k [lsearch -all -exact $::bank($name,strips) [lindex $::bank($name,gates) 0]] {
+        lassign [at $name d$k] x y
+        rect pc [expr {$x - 0.08}] [expr {$band - 0.08}] [expr {$x + 0.08}] [expr {$band + 0.08}]
+        rect metal1 [expr {$x - 0.2}] [expr {$band - 0.13}] [expr {$x + 0.2}] [expr {$band + 0.13}]
+        vwire metal1 $x $band $y 0.16
+    }
+
+    # Contact the bottom of the guard ring on small islands only, which leaves
+    # no long metal beside the band and keeps each tie within 6 um of a contact
+    set y [edge $name bottom]
+    set left [edge $name left]
+    set span [expr {[edge $name right] - $left}]
+    set count [expr {int(ceil($span / 10.0))}]
+    for {set k 1} {$k < $count} {incr k} {
+        set x [expr {$left + $k * $span / $count}]
+        rect nsc [expr {$x - 0.25}] [expr {$y - 0.08}] [expr {$x + 0.25}] [expr {$y + 0.08}]
+        rect metal1 [expr {$x - 0.4}] [expr {$y - 0.13}] [expr {$x + 0.4}] [expr {$y + 0.13}]
+    }
+}
+
+# Via up from a strip, set above the contact to clear the band below
+proc strip_via {name k} {
+    lassign [at $name d$k] x y
+    patch d$k $x $y [expr {$y + 1.0}]
+    via via1 $x [expr {$y + 0.1}]
+    return [list $x $y]
+}
+
+# Riser landing with a metal3 pad of the least area
+proc landing {x y} {
+    via via2 $x $y
+    via via3 $x $y
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+}
+
+# Riser landing on a gate band, with pads that clear the strips above
+proc band_landing {x y} {
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    foreach type {via1 via2 via3} {
+        via $type $x $y
+    }
+    foreach metal {metal2 metal3} {
+        rect $metal [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    }
+}
+
+# vcm follower: input pair M9 and M10, mirror M11 and M12 with the diode M15 on
+# ga, output source M13, and the vcm capacitors C7 to C10. The tail M3 and the
+# sink M14 stand in the bias bank beside M1.
 proc refgen_follower {left} {
-    global refgen_ptop port_level drop_level vcm_drop_level cap_base cap_split
-    set top [expr {$refgen_ptop + 0.16}]
+    global mirror_pairs vcm_drop_level drop_level cap_base cap_split bank
 
-    # Place the tail, the pair (dummy, tapf, fbcm, fbcm, tapf, dummy, two fingers
-    # each) and the output nMOS
-    nmos M3 $left 0 [expr {[size M3 w] / 2.0}] [size M3 l] 2 {bottom left}
-    nmos follower_input [expr {[edge M3 right] + 0.6}] 0 [expr {[size M9 w] / 4.0}] [size M9 l] 10 {bottom left}
-    nmos M14 [expr {[edge follower_input right] + 0.6}] 0 [size M14 w] [size M14 l] 1 {bottom left}
+    # Place the mirror, then the output source
+    set fingers {dc2_dummy M11}
+    foreach name $mirror_pairs {
+        lappend fingers $name $name
+    }
+    count_fingers $fingers {M11 M12}
+    follower_pmos follower_mirror $left $fingers {
+        M11 {drain dc2 gate dc2}
+        M12 {drain ga gate dc2}
+        dc2_dummy {drain dc2 source dc2 gate dc2}
+    }
+    set fingers [concat [lrepeat [size M13 nf] M13] M15 ga_dummy]
+    count_fingers $fingers {M13 M15}
+    follower_pmos follower_output [expr {[edge follower_mirror right] + 0.6}] $fingers {
+        M13 {drain vcm gate ga}
+        M15 {drain ga gate ga}
+        ga_dummy {drain ga source ga gate ga}
+    }
 
-    # Place the mirror above the pair in the same order, and the output pMOS above M14
-    pmos follower_load [tx follower_input d5] $refgen_ptop [expr {[size M11 w] / 4.0}] [size M11 l] 10
-    pmos M13 [tx M14 G] $refgen_ptop [size M13 w] [size M13 l]
+    # Check that both devices share one finger
+    unit {M11 M12 M13 M15}
 
-    # Tie the sources
-    foreach term {d0 d2} { tie M3 $term -0.2 }
-    tie M14 S -0.2
-    foreach k {0 1 3 5 7 9 10} { tie follower_load d$k $top }
-    tie M13 S $top
+    # Place the pair (dummy, tapf, fbcm, fbcm, tapf, dummy, two fingers each) with
+    # one ga drain under the first gate of M13, where ga rises to both rows
+    set ga [tx follower_output g0]
+    set pitch [expr {[tx follower_bias d1] - [tx follower_bias d0]}]
+    nmos follower_input [expr {$ga - 3 * $pitch}] 0 [expr {[size M9 w] / 4.0}] [size M9 l] 10
 
-    # Route the tail, with the dummy gates on it
+    # Route the tail from the bias bank, with the dummy gates on it
     set tail_left [expr {[tx follower_input g0] - 0.6}]
     set tail_right [expr {[tx follower_input g9] + 0.6}]
-    track [ch RW 1] {{t M3 d1} {t follower_input d0} {t follower_input d1} {t follower_input d3} {t follower_input d5}
-        {t follower_input d7} {t follower_input d9} {t follower_input d10} {r $tail_left} {r $tail_right}}
+    track [ch RW 4] [concat [strip_taps follower_bias tailc] {{t follower_input d0} {t follower_input d1}
+        {t follower_input d3} {t follower_input d5} {t follower_input d7} {t follower_input d9}
+        {t follower_input d10} {r $tail_left} {r $tail_right}}]
     track [ch RX 0] {{t follower_input g0} {r $tail_left}}
     track [ch RX 0] {{t follower_input g9} {r $tail_right}}
-    riser $tail_left [ch RW 1] [ch RX 0]
-    riser $tail_right [ch RW 1] [ch RX 0]
+    riser $tail_left [ch RW 4] [ch RX 0]
+    riser $tail_right [ch RW 4] [ch RX 0]
 
-    # Route the pair's drains: ga to the mirror output and M13, dc2 to the mirror diode
-    set ga [tx follower_input d2]
-    track [ch RW 2] {{t follower_input d2} {t follower_input d8} {r $ga}}
-    track [ch RY 0] {{r $ga} {t follower_load d2} {t follower_load d8}}
-    riser $ga [ch RW 2] [ch RY 0]
-    set dc2 [tx follower_input d4]
-    track [ch RW 3] {{t follower_input d4} {t follower_input d6} {r $dc2}}
-    track [ch RX 4] {{r $dc2} {t follower_load g1} {t follower_load g2} {t follower_load g3} {t follower_load g4}
-        {t follower_load g5} {t follower_load g6} {t follower_load g7} {t follower_load g8}}
-    track [ch RY 1] {{r $dc2} {t follower_load d4} {t follower_load d6}}
-    riser $dc2 [ch RW 3] [ch RY 1]
-
-    # Tie the load's dummies to the supply
-    foreach j {0 9} {
-        set x [tx follower_load g$j]
-        track [ch RX 6] {{t follower_load g$j} {r $x}}
-        riser $x [ch RX 6] $top
-        stack $x $top 4
+    # Route ga: M12's drains join on a metal2 line over the mirror, and the
+    # pair's drains rise straight to it, the outer one through the gate band of M13
+    set line [expr {[lindex [at follower_mirror d0] 1] + 0.61}]
+    set first {}
+    foreach k [lsearch -all -exact $bank(follower_mirror,strips) ga] {
+        lassign [strip_via follower_mirror $k] x y
+        vwire metal2 $x $y $line
+        if {$first eq ""} {
+            set first $x
+        }
     }
+    hwire metal2 $line [expr {$first - 0.15}] $ga 0.3
+    band_landing $ga [lindex [at follower_output G] 1]
+    foreach x [list $ga [tx follower_input d2]] {
+        set y [lindex [at follower_input d2] 1]
+        landing $x $y
+        riser $x $y $line
+        landing $x $line
+    }
+
+    # Route dc2 from the pair's drains to the mirror's gate band
+    set middle [tx follower_input d5]
+    set dc2 {}
+    for {set k 0} {$k < [llength $bank(follower_mirror,gates)]} {incr k} {
+        set x [tx follower_mirror g$k]
+        if {$dc2 eq "" || abs($x - $middle) < abs($dc2 - $middle)} { set dc2 $x }
+    }
+    track [ch RW 3] {{t follower_input d4} {t follower_input d6} {r $dc2}}
+    set band [lindex [at follower_mirror G] 1]
+    riser $dc2 [ch RW 3] $band
+    band_landing $dc2 $band
 
     # Route the inputs: tapf rises to the filter track, vcm is fed back from the output
     set tapf [expr {[tx follower_input g0] + 0.7}]
     track [ch RX 1] {{t follower_input g1} {t follower_input g2} {t follower_input g7} {t follower_input g8} {r $tapf}}
     riser $tapf [ch RX 1] [ch T 2]
-    set vcm [tx M14 D]
-    track [ch RW 0] {{t M14 D} {r $vcm}}
-    track [ch RX 2] {{t follower_input g3} {t follower_input g4} {t follower_input g5} {t follower_input g6} {r $vcm}}
-    track [ch RY 2] {{t M13 D} {r $vcm}}
+    set vcm [expr {[edge follower_output right] + 1.2}]
     riser $vcm [ch RW 0] $vcm_drop_level
+    track [ch RX 2] {{t follower_input g3} {t follower_input g4} {t follower_input g5} {t follower_input g6} {r $vcm}}
 
-    # Place the compensation capacitor between ga and gq
-    device C6 cap_cmim [expr {$cap_split + 1.0}] $cap_base {bottom left} w [size C6 w] l [size C6 l] \
-        wmax [size C6 w] lmax [size C6 l]
-    set ga_drop [expr {[edge C6 left] + 1.5}]
-    top_plate $ga_drop $drop_level $cap_base
-    riser $ga_drop [ch RX 5] $drop_level
-    track [ch RX 5] {{r $ga} {r $ga_drop} {t M13 G}}
-    set gq_drop [expr {[edge C6 right] - 5.2}]
-    rect metal5 [expr {$gq_drop - 0.5}] [expr {$drop_level - 0.5}] [expr {$gq_drop + 0.5}] $cap_base
-    via via4 $gq_drop $drop_level
-    riser $gq_drop [ch T 0] $drop_level
-    set gq [tx M14 G]
-    track [ch RX 3] {{t M14 G} {r $gq}}
-    riser $gq [ch RX 3] [ch T 0]
-
-    # Place the vcm capacitors C7 to C10, reached from the output riser on the top metal
-    lassign [capacitor_array vcm_cap [expr {[edge C6 right] + 2.0}] $cap_base {bottom left} [size C7 w] [size C7 l] 2 2] x1 y1 x2 y2
-    topstack $vcm $vcm_drop_level
-    rect metal6 [expr {$vcm - 0.85}] [expr {$vcm_drop_level - 0.85}] [expr {$x1 + 2.6}] [expr {$vcm_drop_level + 0.85}]
-    rect metal6 [expr {$x1 + 0.9}] [expr {$vcm_drop_level - 0.85}] [expr {$x1 + 2.6}] [expr {$y1 + 1.5}]
-
-    # Draw the sink bias R21 to R24 from ib to gq: each resistor of b bends is b + 1
-    # stripes joined by metal, all of one array with a grounded dummy at each end
-    set bends [size R21 b]
-    set stripes [expr {4 * ($bends + 1) + 2}]
-    device sink rhigh [expr {$x2 + 2.0}] $cap_base {bottom left} w [size R21 w] l [size R21 l] nx $stripes bar 0
-    set last [expr {$stripes - 2}]
-    for {set k 1} {$k < $last} {incr k} {
-        jumper sink $k [expr {$k + 1}] [expr {$k % 2 ? "top" : "bottom"}]
+    # Route vcm from M13 and from the sink M14
+    set taps {}
+    foreach k [lsearch -all -exact $bank(follower_output,strips) vcm] {
+        lassign [strip_via follower_output $k] x y
+        lappend taps [list m $x]
+        vwire metal2 $x $y [ch RY 1]
     }
-    foreach k [list 0 [expr {$stripes - 1}]] {
-        to_ring sink $k top
-        to_ring sink $k bottom
-    }
-    ring_ground sink [expr {([edge sink left] + [edge sink right]) / 2.0}]
+    track [ch RY 1] [concat $taps {{r $vcm}}]
+    track [ch RW 0] [concat [strip_taps follower_bias vcm] {{r $vcm}}]
 
-    # Ground the vcm capacitors' bottom plate at the sink array's ring
-    set x [expr {$x2 + 1.0}]
-    set y [expr {$y1 + 2.0}]
-    rect metal5 [expr {$x2 - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    stack $x $y 5
-    rect metal1 $x [expr {$y - 0.15}] [expr {[edge sink left] + 0.08}] [expr {$y + 0.15}]
+    # Place the vcm capacitors C7 to C10 over the follower, reached from the output riser on the top metal
+    lassign [capacitor_array vcm_cap [expr {$cap_split + 1.0}] $cap_base {bottom left} [size C7 w] [size C7 l] 2 2] x1 y1 x2 y2
+    top_plate $vcm $vcm_drop_level $y1
 
-    # Run ib and gq under the capacitors
-    lassign [head sink 1 bottom] x y
-    vwire metal2 $x $y [ch T 1]
-    via via2 $x [ch T 1]
-    set ib_end $x
-    lassign [head sink $last bottom] x y
-    vwire metal2 $x $y [ch T 0]
-    via via2 $x [ch T 0]
-    track [ch T 0] {{r $gq_drop} {r $gq} {x $x}}
-    return [dict create tapf $tapf ib_end $ib_end vcm $vcm gq $gq right [edge M14 right] \
-        sink_right [edge sink right]]
+    # Ground their bottom plate on metal2 between the pMOS row and the output
+    # riser, where it passes under the metal1 supply rail
+    set ground [expr {[edge follower_output right] + 0.45}]
+    plate_ground $ground $y1 $drop_level
+    vwire metal2 $ground -0.2 $drop_level 0.3
+    via via1 $ground -0.2
+    return [dict create tapf $tapf vcm $vcm right [expr {$vcm + 1.0}]]
 }
 
 # Whole reference generator, with fbref and fbcm tied to vref and vcm
@@ -821,19 +977,17 @@ proc refgen {} {
     set follower [refgen_follower [expr {[dict get $buffer right] + 2.0}]]
     set passives [refgen_buffer_passives $buffer]
 
-    # Run the tracks shared by both sections
-    set ib [dict get $buffer ib]
-    track [ch RX 3] {{r $ib} {t M3 g0} {t M3 g1}}
-    track [ch T 1] {{r $ib} {x [dict get $follower ib_end]}}
+    # Run the filtered tap to the follower
     lassign [dict get $passives tapf] filter divider
     track [ch T 2] {{x $filter} {x $divider} {r [dict get $follower tapf]}}
 
     # Draw the rails and the n-well
-    rail 0 [dict get $passives left] [dict get $follower sink_right] 1
-    rail $refgen_ptop [expr {[dict get $buffer load] - 0.6}] [expr {[edge M13 right] + 0.6}] 0
+    set right [dict get $follower right]
+    rail 0 [dict get $passives left] [expr {$right + 0.6}] 1
+    rail $refgen_ptop [expr {[dict get $buffer load] - 0.6}] [expr {$right + 0.6}] 0
     well $pmos_row
-    return [dict create ib $ib vrefin [dict get $buffer vrefin] vref [dict get $buffer vref] \
-        vcm [dict get $follower vcm] gq [dict get $follower gq] right [dict get $follower right]]
+    return [dict create ib [dict get $buffer ib] vrefin [dict get $buffer vrefin] vref [dict get $buffer vref] \
+        vcm [dict get $follower vcm] right $right]
 }
 
 # Place a cell with its origin at x, y
@@ -856,7 +1010,7 @@ proc core {name comparator generator ports} {
     # Link vcm
     set vcm [dict get $generator vcm]
     set from [expr {$vcm + 0.9}]
-    set plate [expr {[dict get $generator gq] + 0.45}]
+    set plate [expr {$vcm + 0.45}]
     set to [expr {$x + $vcm_entry}]
     hwire metal3 [ch X 3] $vcm [expr {$to + 0.15}]
     via via3 $vcm [ch X 3]
@@ -876,6 +1030,9 @@ proc core {name comparator generator ports} {
     set strap [expr {[dict get $generator right] + 0.1}]
     rect metal1 $strap [expr {$comparator_ptop - 0.08}] [expr {$strap + 0.5}] [expr {$refgen_ptop + 0.4}]
     rect metal1 $strap [expr {$comparator_ptop - 0.08}] [expr {$x - 2.5}] [expr {$comparator_ptop + 0.4}]
+
+    # Join the ground rails
+    rail 0 [dict get $generator right] $x 1
 
     # Label the ports in the schematic's order
     pin vrefin metal4 [dict get $generator vrefin] $port_level
