@@ -77,9 +77,12 @@ crossings: netlists layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Run both configurations whole, and fail if either fails
 signoff: netlists layout
-	signoff run signoff/gazdel.toml
-	signoff run signoff/refcore.toml
+	status=0; \
+	signoff run signoff/gazdel.toml || status=1; \
+	signoff run signoff/refcore.toml || status=1; \
+	exit $$status
 
 test: netlists unit signoff
 	@echo "Pending rows (signoff/pending):"

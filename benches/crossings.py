@@ -10,7 +10,7 @@ CONFIG = "benches/crossings.toml"
 BENCHES = ["ota_loop", "refgen_loop", "startup", "refgen", "kickback", "integrator1"]
 CORNERS = ["ff_hot_low", "ss_hot_high", "tt_cold", "tt_hot", "ff_hot_wcs", "ss_cold_bcs"]
 NOTE = ROOT / "doc" / "corner_crossings.md"
-COMMAND = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "1", "-j", "4",
+COMMAND = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "2", "-j", "4",
            "--out", OUT]
 
 
@@ -35,7 +35,7 @@ def main():
         "fast transistors with high supply and low passives. These runs cross them: fast and hot at 1.08 V",
         "(ff_hot_low), slow and hot at 1.32 V (ss_hot_high), typical at -40 C and 125 C (tt_cold, tt_hot), and the",
         "passives paired the other way (ff_hot_wcs, ss_cold_bcs). Each block's shortest bench runs once at each",
-        "crossing on the schematics, with one mismatch sample where the bench has samples. The table gives the",
+        "crossing, with two mismatch samples where the bench has samples (the fewest that signoff sim runs). The table gives the",
         "worst figure of each row over the six crossings and where it fell.",
         "",
         rows,

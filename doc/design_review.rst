@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit work by working concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the logic's sequences, budgets and the CPU time of the longest run. A second reading of
-the plan against the specification added cases 11 to 13. Each case below held for the plan, and the fix is now in the
-design or, where the part is not built yet, in the description of that part on the pending list. The last column says
+the plan against the specification added cases 11 to 13. A review of the first converting circuit, which read every
+netlist and bench and the CI run's waveforms, added cases R1 to R4. Each case below held for the plan or that circuit,
+and the fix is now in the design or, where the part is not built yet, in the description of that part on the pending
+list. The last column says
 which test or run covers the case, and says so plainly where nothing covers it yet.
 
 .. list-table::
@@ -35,7 +37,7 @@ which test or run covers the case, and says so plainly where nothing covers it y
      - An unmodelled first-integrator input offset of 9 mV moves the 256-period count by 3 and breaks the 0.01 agreement row.
      - serious
      - A first-integrator offset bench feeds the model.
-     - Not covered yet: the offset bench and the model are pending.
+     - integrator1 bench and its row integrator1_offset at every corner; the model that applies the offset is pending.
    * - 5
      - A kickback bench at x2 = vcm + 1 mV compares different cases, because each comparator has its own offset and can decide either way.
      - serious
@@ -54,8 +56,8 @@ which test or run covers the case, and says so plainly where nothing covers it y
    * - 8
      - A reset of two periods from power-up ends before the bias and references are up.
      - minor
-     - rst is held until 40 us after vdd reaches 1.08 V, a timing requirement of the user's system; convert holds rst for 4 periods after the supply is up.
-     - Not covered yet: the power-up run at ss_cold with rst is not recorded (pending row powerup_run).
+     - rst is held until 40 us after vdd reaches 1.08 V, a timing requirement of the user's system.
+     - convert bench at every corner: the supply ramps from 0 V in 10 us and rst is released in the first phase 1 at least 40 us after vdd passes 1.08 V, so the bias cell, both references and the loop start from a dead chip.
    * - 9
      - The whole-modulator run at a 1 ns step takes 25 CPU minutes a corner, which puts CI past 30 minutes.
      - minor
@@ -80,4 +82,24 @@ which test or run covers the case, and says so plainly where nothing covers it y
      - With only refcore extracted and refcore_plain left as a schematic, layout capacitance on vcm alone can halve the low-kickback figure and pass a comparator that is no better.
      - serious
      - Both cells are drawn with the same generator layout, checked for DRC and LVS in a configuration of kind analog, and the kickback bench runs on both extracted netlists.
-     - Not covered yet: the drawn core is pending; the ratio now comes from both schematics alike.
+     - Both cells are drawn by one Magic script with one generator procedure and pass DRC, LVS and the planted divider fault in signoff/refcore.toml; signoff/gazdel.toml simulates both extracted netlists in the kickback, refgen and convert benches, so the kickback_ratio row is judged on the extracted cores.
+   * - R1
+     - vcm is 1.9 to 3.1 mV off its phase-2 value at the end of phase 1 at ss_hot, -2.1 mV after a 0 and +0.5 mV after a 1. The class-AB follower idles at 25 to 67 nA with a 149 kHz crossover on 18 pF, and the RC bias of its sink leaves a slow tail. The unequal part is an input error proportional to vin (0.8 V - vin), HD2 near -67 dBc.
+     - serious
+     - Follower rebuilt with a diode-loaded first stage (gain near 12 from finger ratios), a 450 nA tail and a 380 nA output pair whose sink mirrors ib directly. The coupling capacitor and the 10 MOhm sink bias are gone. The follower draws 0.83 uA at tt against 0.47 uA, and its ga node is drawn with little wiring because its capacitance sets the residue.
+     - refgen bench clocked by the clock generator and driven through the DAC logic, residue after a 0 and after a 1, project row vcm_residue (0.2 mV, 12 samples, every corner, extracted core); vcmbuf_phase_margin row. The model's carriage of both residues is pending.
+   * - R2
+     - Switch leakage into the first virtual ground (about 0.95 fC a period at ff_hot, 2.7 mV at the input) and OTA1's systematic offset grow with temperature, so with no trim the sensor's hot end bends. The first circuit measured -1.22 mV at ss_hot and -4.51 mV at ff_hot in the offset bench.
+     - serious
+     - Top-plate switches without dummies, their pMOS in an n-well on vcm and their nMOS 0.25 um long, and a one-nMOS reset, which cut the leakage at ff_hot from 317 and 169 pA to 15 and -1 pA. A bypassed source follower lifts the OTA's mirror node so that its cascode stays saturated at ff_hot.
+     - integrator1 bench at every corner and its project row integrator1_offset (1 mV).
+   * - R3
+     - The input range equals the DAC range, so a second-order single-bit loop overloads near both ends, and x1 needs 0.27 to 0.84 V there, where OTA1's gain falls to 28 to 38 dB at ss_hot.
+     - serious for the ends of the range
+     - The range stays as specified and is measured.
+     - make range (transistor runs at 50 and 750 mV at tt and ss_hot, recorded in the note on the input range); the model's stable range at every corner is pending.
+   * - R4
+     - Benches that read better than the circuit: the kickback bench decided from a fully precharged comparator, the startup bench loaded ib2 with one diode where the modulator has five, and the README gave the x1 and x2 peaks as their range.
+     - minor
+     - The kickback bench measures the decision 1 mV from threshold that follows the opposite decision, with q loaded by the DAC logic and its wire; the startup bench loads ib2 with the four sharing diodes too; convert prints x1 and x2 at the end of each phase beside the peaks.
+     - kickback, startup and convert benches.
