@@ -14,10 +14,18 @@ from gazdel import threshold  # noqa: E402
 BRACKET = (0.50, 0.60)
 ITERATIONS = 12
 STEP = 1e-3
+# A search point that leaves a latch metastable can stop ngspice's time step; the run is repeated once at a
+# quarter of the last halving's width higher, which stays inside the bracket at every halving. The bracket is
+# still halved at the middle, so the threshold gains at most that 6 uV of error against the 1 mV step.
+NUDGE = (BRACKET[1] - BRACKET[0]) / 2 ** ITERATIONS / 4
 SECOND_EDGE = 3.92e-6
 LEVELS = ("first_lowkick", "first_plain", "second_lowkick", "second_plain")
 ERRORS = re.compile(r"^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such vector|unable to open|failed!?$", re.I | re.M)
+
+
+class Stalled(RuntimeError):
+    """ngspice stopped on a time step too small."""
 
 
 def deck_text(first, second, header, netlist):
@@ -41,7 +49,8 @@ def simulate(folder, name, first, second):
     log = done.stdout + done.stderr
     (run / "kickback.log").write_text(log)
     if done.returncode != 0 or ERRORS.search(log):
-        raise RuntimeError(f"ngspice failed in {run}; see kickback.log")
+        failure = Stalled if re.search(r"timestep too small", log, re.I) else RuntimeError
+        raise failure(f"ngspice failed in {run}; see kickback.log")
     measures = {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", log)}
     missing = {"first_level_lowkick", "first_level_plain", "level_lowkick", "level_plain", "baseline_lowkick",
                "baseline_plain"} - measures.keys()
@@ -91,7 +100,12 @@ def main():
     found = {}
     for direction, first_level, first_high in (("rising", BRACKET[0], False), ("falling", BRACKET[1], True)):
         def decide(levels):
-            measures, _ = run_pair(f"search_{direction}", [first_level] * 2, levels, first_high)
+            try:
+                measures, _ = run_pair(f"search_{direction}", [first_level] * 2, levels, first_high)
+            except Stalled as stall:
+                print(f"search run {runs}: {stall}; repeating {NUDGE * 1e6:.1f} uV higher", flush=True)
+                levels = [level + NUDGE for level in levels]
+                measures, _ = run_pair(f"search_{direction}", [first_level] * 2, levels, first_high)
             decisions = [threshold.logic_level(measures["level_lowkick"], vdd),
                          threshold.logic_level(measures["level_plain"], vdd)]
             print(f"search run {runs}: x2 from {first_level * 1e3:.0f} mV to {levels[0] * 1e3:.3f} and "

@@ -92,14 +92,14 @@ which test or run covers the case, and says so plainly where nothing covers it y
      - Switch leakage into the first virtual ground (about 0.95 fC a period at ff_hot, 2.7 mV at the input) and OTA1's systematic offset grow with temperature, so with no trim the sensor's hot end bends. The first circuit measured -1.22 mV at ss_hot and -4.51 mV at ff_hot in the offset bench.
      - serious
      - Top-plate switches without dummies, their pMOS in an n-well on vcm and their nMOS 0.25 um long, and a one-nMOS reset, which cut the leakage at ff_hot from 317 and 169 pA to 15 and -1 pA. A bypassed source follower lifts the OTA's mirror node so that its cascode stays saturated at ff_hot.
-     - integrator1 bench at every corner and its project row integrator1_offset (1 mV).
+     - integrator1 bench at every corner and its project row integrator1_offset (1 mV) on the nominal run. With mismatch the offset is several millivolts (pending as integrator1_offset_mismatch).
    * - R3
      - The input range equals the DAC range, so a second-order single-bit loop overloads near both ends, and x1 needs 0.27 to 0.84 V there, where OTA1's gain falls to 28 to 38 dB at ss_hot.
      - serious for the ends of the range
      - The range stays as specified and is measured.
-     - make range (transistor runs at 50 and 750 mV at tt and ss_hot, recorded in the note on the input range); the model's stable range at every corner is pending.
+     - make range (transistor runs at 50 and 750 mV at tt and ss_hot, recorded in the note on the input range). In its last run all four give the ideal ones-density exactly (0.0625 and 0.9375), with x1 settled within 0.290 to 0.815 V and x2 within 0.473 to 0.625 V, so the overload did not appear at these two inputs. The model's stable range at every corner is pending.
    * - R4
      - Benches that read better than the circuit: the kickback bench decided from a fully precharged comparator, the startup bench loaded ib2 with one diode where the modulator has five, and the README gave the x1 and x2 peaks as their range.
      - minor
-     - The kickback bench measures the decision 1 mV from threshold that follows the opposite decision, with q loaded by the DAC logic and its wire; the startup bench loads ib2 with the four sharing diodes too; convert prints x1 and x2 at the end of each phase beside the peaks.
+     - The kickback bench measures the decision 1 mV from threshold that follows the opposite decision, with q loaded by the DAC logic and its wire; the startup bench loads ib2 with the four sharing diodes too and, since the corner crossings showed that a second instance differs by its own mismatch, compares the ramped cell with the working state of the same instance; convert prints x1 and x2 at the end of each phase beside the peaks.
      - kickback, startup and convert benches.
