@@ -65,15 +65,25 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics and simulates the whole modulator at the typical corner, printing its ones-density and power |
-| `make test` | what CI runs: netlists, the Python unit tests, and `signoff run signoff/gazdel.toml` whole |
+| `make` | netlists the schematics, draws the reference core and simulates the whole modulator at the typical corner, printing its ones-density and power |
+| `make test` | what CI runs: netlists, the drawn cells, the Python unit tests, and `signoff run` whole on both configurations |
+
+Three more targets record figures outside CI:
+
+| Command | What it does |
+|---|---|
+| `make pictures` | redraws doc/refcore.png and doc/refcore_plain.png from the layout |
+| `make range` | runs the modulator at 50 and 750 mV at tt and ss_hot and writes the note on the input range (doc/input_range.md) |
+| `make crossings` | runs each block's shortest bench at six corners that cross the four sign-off corners and writes the note on corner crossings (doc/corner_crossings.md) |
 
 `.ci/run` installs what the flow uses (make, patch, rsync and git from Debian, pytest and NumPy from PyPI), runs
-`make test` with an empty HOME, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL.
+`make test` with an empty HOME, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL from either
+configuration.
 
-The project needs these tools on PATH: ngspice 45, xschem, and `signoff`, the sign-off command that judges every
-bench against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list. The kit is IHP SG13G2 under $PDK_ROOT.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, KLayout, and `signoff`, the sign-off command that
+judges every bench and every drawn cell against the specification's limits. Only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The kit is IHP SG13G2
+under $PDK_ROOT.
 
 ## Ports
 
@@ -99,16 +109,16 @@ comes from charge sharing on the two halves of C4, so no third reference is need
 
 | Block | File | Contents |
 |---|---|---|
-| ota | cells/ota.sch | folded cascode, long-channel nMOS input pair, own cascode bias from one 100 nA input |
+| ota | cells/ota.sch | folded cascode, long-channel nMOS input pair, own cascode bias from one 100 nA input, a bypassed source follower that keeps the mirror's cascode saturated when hot |
 | tgate | cells/tgate.sch | transmission gate with half-size dummies on both sides |
 | bias | cells/bias.sch | Vgs over rhigh current reference with start-up, three 100 nA outputs |
-| refgen | cells/refgen.sch | 800 mV buffer with pMOS pass device, 5 MOhm rhigh divider with filtered tap, class-AB vcm follower |
+| refgen | cells/refgen.sch | 800 mV buffer with pMOS pass device, 5 MOhm rhigh divider with filtered tap, vcm follower with a diode-loaded first stage and a push-pull output pair |
 | comparator | cells/comparator.sch | low-kickback StrongArm latch, output buffers, NAND SR latch |
 | strongarm_plain | cells/strongarm_plain.sch | plain StrongArm with the same input pair, buffers and latch, kept as the kickback reference |
 | clkgen | cells/clkgen.sch | non-overlapping two-phase generator with delayed phases, complements and the comparator clock |
 | dac | cells/dac.sch | feedback logic from the bit to the DAC switch controls, and the reset drivers |
-| integrator1, integrator2 | spice/ | OTA, switches, cap_cmim arrays, reset switch, wire loads |
-| refcore, refcore_plain | spice/ | refgen with the comparator, or with strongarm_plain |
+| integrator1, integrator2 | spice/ | OTA, switches, cap_cmim arrays, reset switch, wire loads; integrator1's top-plate switches carry no dummies and their pMOS sit in an n-well on vcm, to keep leakage off the virtual ground |
+| refcore, refcore_plain | spice/, layout/refcore.tcl | refgen with the comparator, or with strongarm_plain, drawn in Magic |
 | gazdel | spice/gazdel.spice | the whole modulator |
 
 ### Keeping charge off vcm
@@ -117,34 +127,71 @@ A plain StrongArm places its input pair on a clocked tail. At the start of each 
 tail fall by most of the supply, and that swing couples through each input device's gate-drain capacitance and
 channel onto its gate. On the vcm side that gate is the 550 mV node itself. The Gazdel comparator puts the input pair
 at the bottom with its sources on vss and its drains under two clocked switches. The pair stays in triode through the
-whole decision, its drains move by only tens of millivolts, and the charge that reaches vcm falls to about a fifth of
-the plain latch's. Both comparators drive the same pair of buffer inverters into the same SR latch, so the
+whole decision, its drains move by only tens of millivolts, and the charge that reaches vcm falls to about a quarter
+of the plain latch's on the drawn cells. Both comparators drive the same pair of buffer inverters into the same SR latch, so the
 comparison between them rests on the input stage alone.
+
+## Layout
+
+![refcore](doc/refcore.png)
+![refcore_plain](doc/refcore_plain.png)
+
+The reference core is drawn in Magic by one script, layout/refcore.tcl, which places the kit's device generators and
+draws every wire. `make layout` builds both cells into build/layout/ and writes their GDS. The generator part is drawn
+by one procedure and placed identically in both cells, so refcore and refcore_plain differ only in the comparator.
+The matching is drawn as follows:
+
+- The comparator's input pair is one diffusion with a dummy at each end and the fingers in the order
+  inp inp inm inm inm inm inp inp, so both devices share a centroid. The pair's drains and the latch nodes run on
+  tracks of equal span between grounded ones.
+- The reference buffer's and the vcm follower's input pairs and mirrors are interdigitated in their rows.
+- The rhigh divider is one array of equal stripes with a grounded dummy at each end and the vcm tap between the fifth
+  and sixth segment. The tap filter is drawn in the same array.
+- The decoupling MIM capacitors sit above the rows beside the node they hold, vref's to the left and vcm's to the
+  right. vcm runs straight to the comparator on metal3, between grounded tracks and under and over grounded metal4
+  and metal2 plates, and inside the comparator it runs out between grounded tracks, away from the clock and the
+  latch outputs.
+
+Every port is labelled on metal in the top cell. The figures below come from `signoff run signoff/refcore.toml` in
+@RUN@.
+
+| Cell | Area (um^2) | Wiring capacitance (fF) | DRC (KLayout deck) | LVS (Magic extraction against the schematic) |
+|---|---|---|---|---|
+| refcore | @A1@ | @C1@ | @D1@ | @L1@ |
+| refcore_plain | @A2@ | @C2@ | @D2@ | @L2@ |
 
 ## Verification
 
-signoff/gazdel.toml is a configuration of kind models. It includes the specification's locked limits
-(signoff/gazdel.limits.toml, never edited), lists the leaf cells, and defines these benches:
+Two configurations are signed off. signoff/gazdel.toml is of kind models. It includes the specification's locked
+limits (signoff/gazdel.limits.toml, never edited), lists the leaf cells, and simulates the extracted netlists of
+refcore and refcore_plain wherever a bench instantiates them. signoff/refcore.toml is of kind analog and checks the
+drawn core alone: DRC, LVS, area and wiring capacitance, and its reference levels at tt.
 
-| Bench | What it runs |
-|---|---|
-| convert | the whole modulator at vin = 0.5 V through 10 kOhm, a 256 kHz clock with 5 ns edges through 1 kOhm, rst for 4 periods after the supply ramp, then 32 + 256 periods |
-| ota_loop | each OTA in both of its phase networks with the real capacitors and switches, loop broken at the output by Tian's method |
-| refgen_loop | the vref buffer and the vcm follower, each loop broken between its output and its feedback port |
-| refgen | refcore under the switched-capacitor load of both integrators at fs, 12 fixed-seed mismatch samples a corner |
-| startup | the bias cell with its real loads, supply ramped from 0 V in 10 us, against a copy held in its working state |
-| kickback | refcore and refcore_plain side by side, each comparator's threshold found by bisection, then x2 set 1 mV above and below it |
+| Bench | Configuration | What it runs |
+|---|---|---|
+| convert | gazdel | the whole modulator at vin = 0.5 V through 10 kOhm from a dead chip: vdd ramps from 0 V in 10 us, the 256 kHz clock starts at 11 us, rst is released at the first phase-1 instant 40 us after vdd passes 1.08 V, then 32 + 256 periods |
+| ota_loop | gazdel | each OTA in both of its phase networks with the real capacitors and switches, loop broken at the output by Tian's method |
+| refgen_loop | gazdel | the vref buffer and the vcm follower, each loop broken between its output and its feedback port |
+| refgen | gazdel | the extracted refcore under the switched-capacitor load of both integrators, clocked by the clock generator and driven through the DAC logic from the ideal loop's bits, 12 fixed-seed mismatch samples a corner |
+| integrator1 | gazdel | the first integrator at vin = 0.4 V with the bit alternating, its offset from the drift of x1 over 32 periods with the vin, vref and vcm errors taken out |
+| startup | gazdel | the bias cell with the loads that it has in the modulator, supply ramped from 0 V in 10 us, against the working state of the same instance |
+| kickback | gazdel | the extracted refcore and refcore_plain side by side, each threshold found by bisection after the opposite decision, then a decision 1 mV past it, with q loaded by the DAC logic |
+| refcore_dc | refcore | the extracted refcore with its comparator clocked and ib from a bench source, vref and vcm against their targets at tt |
 
 The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
-The measurement code (bitstream density and power, clock edge timing, threshold search) is in gazdel/ with its tests
-in tests/. One planted fault, tests/faults/bias_startup_off.patch, miswires the bias start-up and must fail the
-bias_startup row.
+The measurement code (bitstream density, power and phase ranges, clock edge timing, threshold search) is in gazdel/
+with its tests in tests/. Two faults are planted as patches that the sign-off applies to a copy:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/bias_startup_off.patch | the bias start-up pull-down wired to the follower gate instead of the mirror gate | bias_startup row |
+| tests/faults/divider_ground_early.patch | the divider's ground strap drawn on the head of R15 instead of R16, so two segments hang from ground with an open end | LVS of refcore.toml |
 
 Design failures met so far are kept as short notes in doc/failures/, and doc/design_review.rst keeps the review of the
-plan with the test or run that covers each case.
+plan and of the first circuit with the test or run that covers each case.
 
 ## Not built yet
 
-The Python model and its rows, the first-integrator offset bench, the sinc3 decimator with its bench, reset test and
-flow, the drawn core with its analog configuration, the datasheet and three of the four planted faults are not built
-yet. Each stands as a row of signoff/pending with its reason.
+The Python model and its rows, the sinc3 decimator with its bench, reset test and flow, the datasheet, and the model
+and logic faults are not built yet. Each stands as a row of signoff/pending with its reason, beside the design
+targets that are still missed.
