@@ -26,38 +26,49 @@ decision does not disturb the 550 mV node that both integrators use as virtual g
 
 ## Results
 
-Every figure below comes from the transistor schematics (xschem leaf cells and the SPICE levels above them) in
-ngspice on the kit's models. None comes from a drawn or extracted layout yet. Each names the run that made it.
-The full list of open rows is signoff/pending, which CI prints.
+All figures below come from one run of `.ci/run` (`signoff run` whole on both configurations) on a fresh clone of
+commit 3302086 on 2026-12-23, except where a row names another run. The circuits and benches here are the same as in
+that commit. The Source column says whether the reference core in that bench is the netlist extracted from its
+layout or the schematic. The other cells (OTAs, switches, bias, clock generator, DAC logic) are schematics in every
+bench. The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's log. The
+full list of open rows is signoff/pending, which CI prints.
 
-All figures come from one run of `.ci/run` (the whole `signoff run signoff/gazdel.toml`) on a fresh clone of
-commit 2058743 on 2026-12-23, on the schematics. The circuits and benches here are the same as in that commit.
-The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's command log.
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| Ones-density, 0.5 V DC | 0.605 to 0.645 | 0.6250 | 0.6250 | 0.6250 | 0.6250 | convert | extracted core |
+| Supply power (uW) | 8 at tt | 6.07 | 4.44 | 5.33 | 9.53 | convert | extracted core |
+| x1 at the end of each phase (V) | none | 0.542 to 0.677 | 0.534 to 0.669 | 0.540 to 0.675 | 0.549 to 0.685 | convert | extracted core |
+| x1 peaks (V) | none | 0.289 to 0.799 | 0.282 to 0.775 | 0.296 to 0.783 | 0.306 to 0.818 | convert | extracted core |
+| x2 at the end of each phase (V) | none | 0.519 to 0.591 | 0.519 to 0.592 | 0.520 to 0.593 | 0.516 to 0.591 | convert | extracted core |
+| x2 peaks (V) | none | 0.474 to 0.614 | 0.474 to 0.617 | 0.475 to 0.616 | 0.472 to 0.610 | convert | extracted core |
+| OTA1 phase margin (deg) | 55 | 69.7 | 73.1 | 72.4 | 66.7 | ota_loop | schematic |
+| OTA2 phase margin (deg) | 55 | 70.2 | 71.6 | 70.7 | 64.9 | ota_loop | schematic |
+| OTA1 loop gain at 100 Hz (dB) | 50 (own row) | 60.5 | 63.1 | 57.5 | 56.3 | ota_loop | schematic |
+| OTA2 loop gain at 100 Hz (dB) | 45 (own row) | 57.7 | 62.6 | 54.2 | 50.9 | ota_loop | schematic |
+| First integrator offset, nominal (mV) | 1 (own row) | +0.18 | +0.28 | +0.14 | -0.23 | integrator1 | schematic |
+| Reference buffer phase margin (deg) | 55 | 70.1 | 74.1 | 82.3 | 65.0 | refgen_loop | schematic |
+| vcm follower phase margin (deg) | 55 | 63.1 | 65.1 | 71.4 | 64.5 | refgen_loop | schematic |
+| vref error, worst of 12 samples (%) | 1 | 0.79 | 0.83 | 0.82 | 0.64 | refgen | extracted core |
+| vcm error, worst of 12 samples (%) | 2 | 0.79 | 0.77 | 0.91 | 0.75 | refgen | extracted core |
+| vcm residue, worst of 12 samples (mV) | 0.2 (own row) | 0.067 | 0.087 | 0.188 | 0.154 | refgen | extracted core |
+| vref move per pC, worst of 12 samples (mV/pC) | 0.5, a design target | 0.035 | 0.107 | 0.309 | 1.87 | refgen | extracted core |
+| Bias t90 after a 10 us ramp (us) | 20 | 5.33 | 7.61 | 5.54 | 3.35 | startup | schematic |
+| Bias current settled against its working state (%) | 10 (own row) | below 0.0001 | below 0.0001 | below 0.0001 | below 0.0001 | startup | schematic |
+| Kickback ratio, low-kickback over plain | 0.5 | 0.239 | 0.228 | 0.209 | 0.249 | kickback | extracted core |
+| Kick on vcm, low-kickback and plain (mV) | none | 0.047, 0.199 | 0.029, 0.129 | 0.036, 0.174 | 0.074, 0.297 | kickback | extracted core |
+| Comparator decision after the opposite one (ns) | 20 (own row) | 1.19 | 3.14 | 2.11 | 0.79 | kickback | extracted core |
+| CPU time of the convert bench (s) | 480, a design target | 1846 | 1910 | 2091 | 1762 | convert | extracted core |
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| Ones-density, 0.5 V DC | 0.605 to 0.645 | 0.6250 | 0.6250 | 0.6211 | 0.6172 | convert |
-| Supply power (uW) | 8 at tt | 5.60 | 4.23 | 4.91 | 8.74 | convert |
-| x1 range (V) | none | 0.287 to 0.790 | | | | convert |
-| x2 range (V) | none | 0.474 to 0.614 | | | | convert |
-| OTA1 phase margin (deg) | 55 | 71.2 | 74.4 | 71.7 | 66.6 | ota_loop |
-| OTA2 phase margin (deg) | 55 | 70.5 | 72.0 | 69.8 | 65.5 | ota_loop |
-| OTA1 loop gain at 100 Hz (dB) | 50 (own row) | 60.4 | 63.0 | 57.3 | 54.6 | ota_loop |
-| OTA2 loop gain at 100 Hz (dB) | 45 (own row) | 57.7 | 62.6 | 54.0 | 50.5 | ota_loop |
-| Reference buffer phase margin (deg) | 55 | 70.1 | 74.1 | 82.2 | 65.0 | refgen_loop |
-| vcm follower phase margin (deg) | 55 | 60.9 | 68.1 | 76.6 | 60.6 | refgen_loop |
-| vref error, worst of 12 samples (%) | 1 | 0.61 | 0.58 | 0.53 | 0.74 | refgen |
-| vcm error, worst of 12 samples (%) | 2 | 1.00 | 1.06 | 1.40 | 0.89 | refgen |
-| Bias t90 after a 10 us ramp (us) | 20 | 5.34 | 7.60 | 5.54 | 3.36 | startup |
-| Bias current settled against its working state (%) | 10 (own row) | 0.0001 | 0.0004 | 0.0006 | below 0.0001 | startup |
-| Kickback ratio, low-kickback over plain | 0.5 | 0.196 | 0.182 | 0.168 | 0.216 | kickback |
-| Kick on vcm, low-kickback and plain (mV) | none | 0.045, 0.227 | 0.030, 0.163 | 0.034, 0.200 | 0.070, 0.322 | kickback |
-| Comparator decision time (ns) | 20 (own row) | 0.34 | 0.94 | 0.57 | 0.22 | kickback |
-| CPU time of the convert bench (s) | 480, a design target | 687 | 730 | 772 | 686 | convert |
+Power has its limit at tt only. The other corners are printed for the record. The drawn core alone, in
+signoff/refcore.toml at tt, gives a vref error of 0.037% and a vcm error of 0.094% with ib from a bench source.
+The convert bench misses its CPU target, and with the extracted core the whole CI run took 2708 s, over the 30
+minutes that it is given. Both stand in signoff/pending as convert_cpu. The vref move per pC misses its design
+target at ff_hot (vref_residue), and with mismatch the first integrator's offset is several millivolts
+(integrator1_offset_mismatch).
 
-Power has its limit at tt only; the other corners are printed for the record. The convert bench misses its CPU
-target, which stands in signoff/pending as convert_cpu. The kickback ratio comes from the schematics of both
-comparators; the drawn and extracted figure is still to come.
+Two notes record runs outside CI. The note on the input range (doc/input_range.md, `make range`) gives the exact
+ones-density at 50 and 750 mV at tt and ss_hot. The note on corner crossings (doc/corner_crossings.md,
+`make crossings`) gives each block's shortest bench at six corners between the four above, where every row holds.
 
 ## Getting started
 
@@ -153,12 +164,12 @@ The matching is drawn as follows:
   latch outputs.
 
 Every port is labelled on metal in the top cell. The figures below come from `signoff run signoff/refcore.toml` in
-@RUN@.
+the same run of commit 3302086.
 
 | Cell | Area (um^2) | Wiring capacitance (fF) | DRC (KLayout deck) | LVS (Magic extraction against the schematic) |
 |---|---|---|---|---|
-| refcore | @A1@ | @C1@ | @D1@ | @L1@ |
-| refcore_plain | @A2@ | @C2@ | @D2@ | @L2@ |
+| refcore | 49,003 | 594 | no violation | 70 devices and 10 ports match |
+| refcore_plain | 49,640 | 604 | no violation | 71 devices and 10 ports match |
 
 ## Verification
 
