@@ -28,9 +28,9 @@ decision does not disturb the 550 mV node that both integrators use as virtual g
 
 All figures below come from one run of `.ci/run` (`signoff run` whole on both configurations) on a fresh clone of
 commit 3302086 on 2026-12-23, except where a row names another run. The circuits and benches here are the same as in
-that commit. The Source column says whether the reference core in that bench is the netlist extracted from its
-layout or the schematic. The other cells (OTAs, switches, bias, clock generator, DAC logic) are schematics in every
-bench. The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's log. The
+that commit. In the Source column, "extracted core" means that the bench simulates refcore (and refcore_plain) as the
+netlist extracted from its layout, and "schematic" that every cell in the bench is a schematic. The other cells
+(OTAs, switches, bias, clock generator, DAC logic) are schematics in every bench. The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's log. The
 full list of open rows is signoff/pending, which CI prints.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source |
