@@ -39,7 +39,7 @@ def main():
     failures = []
     for line in output:
         words = line.split(" ", 2)
-        if words[0] in BENCHES and "failed" in line:
+        if words[0] in BENCHES and re.search(r"failed|had not finished|gave no value|\berror\b", line, re.I):
             failures.append(f"- {line}")
         found = MISMATCH.match(line)
         if not found:
