@@ -77,11 +77,14 @@ crossings: netlists layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Run both configurations whole, and fail if either fails
+# Run both configurations whole at the same time, and fail if either fails
+# The drawn core's checks take under a minute beside the modulator's benches; their report follows the modulator's.
 signoff: netlists layout
 	status=0; \
+	signoff run signoff/refcore.toml > build/refcore_signoff.log 2>&1 & drawn=$$!; \
 	signoff run signoff/gazdel.toml || status=1; \
-	signoff run signoff/refcore.toml || status=1; \
+	wait $$drawn || status=1; \
+	cat build/refcore_signoff.log; \
 	exit $$status
 
 test: netlists unit signoff

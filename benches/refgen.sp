@@ -1,4 +1,5 @@
 Reference generator under the integrators' switched load
+* benches/refgen.py runs this deck, adding step breakpoints at the clock generator's edges and the tolerance
 
 * Time the clock, the run, the bits and the reset release
 .param period=3.90625u clockstart=0.5u periods=14 bitdelay=60n resetend={clockstart+2.25*period}
@@ -86,24 +87,6 @@ xdecision_load_n decision_load decision 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
 * Start the phases in their clock-low state
 * Without this guess the operating point failed at ss_cold in 4 of 12 mismatch samples.
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1d)=0 v(p1db)={vdd} v(p2)={vdd} v(p2b)=0 v(p2d)={vdd} v(p2db)=0 v(clkcmp)=0
-
-* Mark a step breakpoint every 4 ns for 208 ns from each clock edge
-* The clock generator's slow internal edges carry charges below ngspice's charge tolerance, so without these
-* points a step can cross one and stall with timestep too small, as in the whole-modulator run.
-vmarker_rise marker_rise 0 pwl(0n 0 4n 1u 8n 0 12n 1u 16n 0 20n 1u 24n 0 28n 1u 32n 0
-+ 36n 1u 40n 0 44n 1u 48n 0 52n 1u 56n 0 60n 1u 64n 0 68n 1u
-+ 72n 0 76n 1u 80n 0 84n 1u 88n 0 92n 1u 96n 0 100n 1u 104n 0
-+ 108n 1u 112n 0 116n 1u 120n 0 124n 1u 128n 0 132n 1u 136n 0 140n 1u
-+ 144n 0 148n 1u 152n 0 156n 1u 160n 0 164n 1u 168n 0 172n 1u 176n 0
-+ 180n 1u 184n 0 188n 1u 192n 0 196n 1u 200n 0 204n 1u 208n 0 {period} 0) r=0 td={clockstart-4n}
-rmarker_rise marker_rise 0 1meg
-vmarker_fall marker_fall 0 pwl(0n 0 4n 1u 8n 0 12n 1u 16n 0 20n 1u 24n 0 28n 1u 32n 0
-+ 36n 1u 40n 0 44n 1u 48n 0 52n 1u 56n 0 60n 1u 64n 0 68n 1u
-+ 72n 0 76n 1u 80n 0 84n 1u 88n 0 92n 1u 96n 0 100n 1u 104n 0
-+ 108n 1u 112n 0 116n 1u 120n 0 124n 1u 128n 0 132n 1u 136n 0 140n 1u
-+ 144n 0 148n 1u 152n 0 156n 1u 160n 0 164n 1u 168n 0 172n 1u 176n 0
-+ 180n 1u 184n 0 188n 1u 192n 0 196n 1u 200n 0 204n 1u 208n 0 {period} 0) r=0 td={clockstart+period/2-4n}
-rmarker_fall marker_fall 0 1meg
 
 * Shunt every node with 1 TOhm
 * Without it, some mismatch samples stopped with timestep too small at a clkcmp edge.

@@ -22,3 +22,14 @@ ff_hot). The bench now holds the second integrator in reset. Its C3 still sample
 still load vcm and vref as in the modulator, and x2 stays at vcm. The comparator, whose input would then sit at its
 threshold, is left out, and the reference generator runs on its own with the core's wire loads. The same run at ss_hot
 then went through in 253 CPU s.
+
+## Step control for CPU time
+
+At trtol=1 the bench took 76,844 time points and 379 CPU s at tt (`signoff sim signoff/gazdel.toml integrator1
+--corner tt`, 2026-12-24, beside two other runs), and 432 to 511 s a corner in the `.ci/run` of commit 3302086. It
+now places a step breakpoint every 8 ns for 208 ns after each clock edge, as the refgen bench did, and keeps the
+default trtol. On a scratch copy of the tt run this took 55,966 points and 323 s, and read an offset of +0.157 mV
+against +0.185 mV at trtol=1. `signoff sim signoff/gazdel.toml integrator1 --corner C` then gave +0.275 mV at
+ss_cold (239 s of analysis) and +0.140 mV at ss_hot (270 s), against +0.28 and +0.14 mV in that CI run. A window
+that started 8 periods after reset in place of 20 read +0.203 mV at tt on the scratch copy, 0.046 mV from the
+20-period start, so the bench keeps 20.
