@@ -72,18 +72,9 @@ xwire_core_vcm vcm 0 cparasitic C=30f
 
 .save v(x1) v(vin) v(vref) v(vcm)
 
-* Mark a step breakpoint every 8 ns for 208 ns from each clock edge, and shunt every node with 1 TOhm
-* Without these, the run stopped with timestep too small near a clock generator edge at tt, as in the refgen bench.
-* They replace trtol=1, which took a third more points at tt.
-vmarker_rise marker_rise 0 pwl(0n 0 8n 1u 16n 0 24n 1u 32n 0 40n 1u 48n 0 56n 1u 64n 0
-+ 72n 1u 80n 0 88n 1u 96n 0 104n 1u 112n 0 120n 1u 128n 0 136n 1u
-+ 144n 0 152n 1u 160n 0 168n 1u 176n 0 184n 1u 192n 0 200n 1u 208n 0 {period} 0) r=0 td={clockstart-4n}
-rmarker_rise marker_rise 0 1meg
-vmarker_fall marker_fall 0 pwl(0n 0 8n 1u 16n 0 24n 1u 32n 0 40n 1u 48n 0 56n 1u 64n 0
-+ 72n 1u 80n 0 88n 1u 96n 0 104n 1u 112n 0 120n 1u 128n 0 136n 1u
-+ 144n 0 152n 1u 160n 0 168n 1u 176n 0 184n 1u 192n 0 200n 1u 208n 0 {period} 0) r=0 td={clockstart+period/2-4n}
-rmarker_fall marker_fall 0 1meg
-.option rshunt=1e12
+* Shunt every node with 1 TOhm and tighten the truncation error
+* Without these, the run stopped with timestep too small near a clock generator edge at tt.
+.option rshunt=1e12 trtol=1
 
 .control
 let period = 3.90625e-6

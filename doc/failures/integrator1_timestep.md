@@ -23,13 +23,14 @@ still load vcm and vref as in the modulator, and x2 stays at vcm. The comparator
 threshold, is left out, and the reference generator runs on its own with the core's wire loads. The same run at ss_hot
 then went through in 253 CPU s.
 
-## Step control for CPU time
+## Step control for CPU time, tried and given up
 
 At trtol=1 the bench took 76,844 time points and 379 CPU s at tt (`signoff sim signoff/gazdel.toml integrator1
---corner tt`, 2026-12-24, beside two other runs), and 432 to 511 s a corner in the `.ci/run` of commit 3302086. It
-now places a step breakpoint every 8 ns for 208 ns after each clock edge, as the refgen bench did, and keeps the
-default trtol. On a scratch copy of the tt run this took 55,966 points and 323 s, and read an offset of +0.157 mV
-against +0.185 mV at trtol=1. `signoff sim signoff/gazdel.toml integrator1 --corner C` then gave +0.275 mV at
-ss_cold (239 s of analysis) and +0.140 mV at ss_hot (270 s), against +0.28 and +0.14 mV in that CI run. A window
-that started 8 periods after reset in place of 20 read +0.203 mV at tt on the scratch copy, 0.046 mV from the
-20-period start, so the bench keeps 20.
+--corner tt`, 2026-12-24, beside two other runs), and 432 to 511 s a corner in the `.ci/run` of commit 3302086. A
+step breakpoint every 8 ns for 208 ns after each clock edge with the default trtol, in place of trtol=1, read
++0.157, +0.275 and +0.140 mV at tt, ss_cold and ss_hot, near the +0.18, +0.28 and +0.14 mV of that CI run, but
++0.258 mV at ff_hot against -0.23 mV (`signoff sim ... --corner C`, 2026-12-24). Scratch copies of the ff_hot run
+then read -0.228 mV as the bench stands (trtol=1, no grid, 329 s of analysis), -0.255 mV with the 8 ns grid and
+trtol=1 (370 s), and -0.255 mV with a 4 ns grid and the default trtol (303 s). The drift that the offset comes from is
+about 30 uV of x1 a period, so a small charge error a period moves it by tenths of a millivolt. The 8 ns grid is too
+coarse for this bench, the 4 ns grid saves only 8%, and the bench keeps trtol=1.
