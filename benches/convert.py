@@ -3,19 +3,15 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gazdel import bitstream, edges  # noqa: E402
+from gazdel import bitstream, clocking  # noqa: E402
+from gazdel.clocking import PERIOD, run_ngspice  # noqa: E402
 
-PERIOD = 1 / 256e3
 RAMP = 10e-6
 CLOCK_START = 11e-6
 SUPPLY_UP = 1.08
@@ -24,14 +20,7 @@ INPUT = 0.5
 SETTLE_PERIODS = 32
 COUNT_PERIODS = 256
 MAXIMUM_STEP = 200e-9
-EDGE_PERIODS = 3
-EDGE_OFFSETS = [-2e-9, 0, 2e-9]
-EDGE_SPACING = 1e-9
-ACTIVE_RATE = 10e6
-ACTIVE_GRID = 8e-9
 COLUMNS = ["time", "v(bitout)", "vsupply#branch", "v(xgazdel.x1)", "v(xgazdel.x2)"]
-ERRORS = re.compile(r"^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such vector|unable to open|op failed", re.I | re.M)
 
 
 def timing(supply):
@@ -52,85 +41,6 @@ def timing(supply):
     start, stop = edge(first), edge(first + COUNT_PERIODS)
     instants = [edge(first + index) + PERIOD / 2 for index in range(COUNT_PERIODS)]
     return reset_end, start, stop, instants, stop + PERIOD / 8
-
-
-def run_ngspice(deck, folder):
-    """Run one deck in batch mode; returns the log and the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        raise RuntimeError(f"ngspice failed on {deck.name} (exit {done.returncode}); see {deck.with_suffix('.log')}")
-    return log, cpu
-
-
-CLOCK_PORTS = ["clk", "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "clkcmp", "vdd", "vss"]
-
-
-def clock_nodes(netlist):
-    """Every net of the clock generator cell, as the edge run names it, supplies left out."""
-    match = re.search(r"(?ms)^\.subckt clkgen (.*?)$(.*?)^\.ends", netlist)
-    if not match:
-        raise ValueError("the netlist has no clkgen subcircuit")
-    ports = match.group(1).split()
-    if ports != CLOCK_PORTS:
-        raise ValueError(f"the clkgen ports are {ports}, not {CLOCK_PORTS}")
-    nets = set()
-    for line in match.group(2).splitlines():
-        words = line.split()
-        if not words or not words[0][0] in "xX":
-            continue
-        count = 4 if any(model in words for model in ("sg13_lv_nmos", "sg13_lv_pmos")) else 2
-        nets.update(words[1:1 + count])
-    nets -= {"vdd", "vss"}
-    return sorted(f"v({net})" if net in ports else f"v(xclock.{net})" for net in nets)
-
-
-def edge_deck(header, netlist, nodes):
-    """The clock generator alone, loaded like the top level, over three clock periods."""
-    rise = 1e-6 + (EDGE_PERIODS - 1) * PERIOD
-    loads = "\n".join(f"xload_{net} {net} 0 cparasitic C=100f"
-                      for net in ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"))
-    return "\n".join([
-        "Gazdel clock edges",
-        f".include {header}",
-        f".include {netlist}",
-        f".param period={PERIOD:.9g}",
-        "vsupply vdd 0 {vdd}",
-        "vclock clock 0 pulse(0 {vdd} 1u 5n 5n {period/2-5n} {period})",
-        "rclock clock clk 1k",
-        "xclock clk p1 p1b p1d p1db p2 p2b p2d p2db clkcmp vdd 0 clkgen",
-        loads,
-        "xload_clkcmp clkcmp 0 cparasitic C=20f",
-        ".control",
-        "save " + " ".join(nodes),
-        f"tran 1n {rise + PERIOD:.9g} 0 2n",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata edges.txt " + " ".join(nodes),
-        ".endc",
-        ".end",
-    ]) + "\n", rise
-
-
-def edge_times(table, nodes, rise, supply, stop):
-    """Breakpoints near every crossing of a clock generator net, and on a grid wherever one of them moves."""
-    columns = bitstream.read_columns(table, ["time"] + nodes)
-    waves = [columns[node] for node in nodes]
-    found = []
-    for wave in waves:
-        found += edges.crossings(columns["time"], wave, supply / 2, rise, rise + PERIOD)
-    delays = edges.merge([time - rise for time in found], EDGE_SPACING)
-    if len(delays) < 4:
-        raise ValueError(f"the clock generator made only {len(delays)} edges in a period")
-    windows = edges.active_windows(columns["time"], waves, ACTIVE_RATE, rise, rise + PERIOD)
-    steady = [time for time in edges.grid(windows, ACTIVE_GRID) if time < PERIOD]
-    times = np.union1d(edges.breakpoints(CLOCK_START, PERIOD, delays, EDGE_OFFSETS, stop),
-                       edges.breakpoints(CLOCK_START, PERIOD, steady, [0], stop))
-    return delays, windows, times
 
 
 def deck_text(header, netlist, level, reset_end, run_length, markers):
@@ -176,22 +86,8 @@ def main():
     print(f"convert: vin = {level:.4g} V, rst released at {reset_end * 1e6:.2f} us, counting from {start * 1e6:.2f} us")
 
     try:
-        # Find the clock generator's edges at this corner
-        deck = folder / "edges.sp"
-        nodes = clock_nodes(Path(netlist).read_text())
-        text, rise = edge_deck(header, netlist, nodes)
-        deck.write_text(text)
-        print("convert: timing the clock generator's edges", flush=True)
-        log, edge_cpu = run_ngspice(deck, folder)
-
-        # Place step breakpoints near every edge that no source marks, and through every slow transition
-        # The charges on these small nodes lie below ngspice's charge tolerance, so its truncation error check lets
-        # it step across such an edge or a slowly switching gate. It can then land far from the true state and stall
-        # with "timestep too small".
-        delays, windows, times = edge_times((folder / "edges.txt").read_text(), nodes, rise, supply, run_length)
-        print(f"convert: {len(delays)} edges, {sum(end - begin for begin, end in windows) * 1e9:.0f} ns of "
-              f"switching a period, {len(times)} breakpoints")
-        markers = edges.marker_source(times)
+        # Place step breakpoints near every clock generator edge that no source marks
+        markers, edge_cpu = clocking.clock_markers(header, netlist, folder, supply, CLOCK_START, run_length, "convert")
 
         # Run the modulator
         deck = folder / "convert.sp"
