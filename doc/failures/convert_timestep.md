@@ -33,3 +33,22 @@ and the steps fall to about 0.1 ns; a period holds about 480 to 720 points, at a
 1.1 ms of device evaluation an iteration. Try D shows that the points on either side of each edge are needed, and try C
 that a looser truncation error lets a step cross a decision that the breakpoints do not mark. The bench now runs try B,
 a quarter below try 0. The target is still missed by 40 to 60% and stays on the pending list as convert_cpu.
+
+## Later tries with the extracted core
+
+With the extracted reference core, try B took 1317 CPU s at ss_cold (173,437 points, 553,074 Newton iterations;
+`signoff sim signoff/gazdel.toml convert --corner ss_cold` on 2026-12-24, beside three other runs). About 430 of the
+533 points a period lie in five clusters of breakpoints a few tens of nanoseconds long, where the edges of the
+generator's nets fall within a nanosecond of each other and ngspice cuts the step to a tenth of each gap. Tries on
+copies of the project, each changing only the breakpoints, 2026-12-24:
+
+| Try | Breakpoint offsets, grid | Corner: CPU s | Result |
+|---|---|---|---|
+| E | 0 ns only; 8 ns | | stalled at ss_cold at 18.8 us |
+| F | -2, 0 ns; 8 ns | | stalled at ss_cold at 546 us |
+| G | -2, 0, 2 ns; 16 ns | | stalled at ss_cold at 11.1 us |
+| H | -2, 0, 2 ns; 8 ns, with breakpoints closer than 1 ns to the one before dropped | ff_hot 1167 (136,953 points, 538,277 iterations) | stalled at ss_cold at 913 us and at ss_hot at 863 us |
+
+Try H took 136,953 points at ff_hot, a fifth fewer than try B at ss_cold, but 538,277 Newton iterations, against
+542,088 at tt and 553,074 at ss_cold with try B (ff_hot with try B was not rerun), since each longer step needs more of
+them; and it stalled at two corners. The bench keeps try B.
