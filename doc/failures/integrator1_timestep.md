@@ -34,3 +34,8 @@ then read -0.228 mV as the bench stands (trtol=1, no grid, 329 s of analysis), -
 trtol=1 (370 s), and -0.255 mV with a 4 ns grid and the default trtol (303 s). The drift that the offset comes from is
 about 30 uV of x1 a period, so a small charge error a period moves it by tenths of a millivolt. The 8 ns grid is too
 coarse for this bench, the 4 ns grid saves only 8%, and the bench keeps trtol=1.
+
+A window that started 10 periods after reset in place of 20, at trtol=1, read +0.204, +0.366 and -0.228 mV at tt,
+ss_cold and ff_hot (`signoff sim ... --corner C` on a copy of the project, 2026-12-24), against +0.185 mV at tt that
+day and +0.28 and -0.23 mV in the CI run of 3302086, so at ss_cold the first integrator still settles after 10 periods,
+and the bench keeps 20.
