@@ -62,7 +62,7 @@ which test or run covers the case, and says so plainly where nothing covers it y
      - The whole-modulator run at a 1 ns step takes 25 CPU minutes a corner, which puts CI past 30 minutes.
      - minor
      - convert sets its maximum step for under 8 CPU minutes a corner and prints its CPU time.
-     - convert bench (cpu_s). Still open: a corner takes 686 to 772 CPU s in CI, because the run needs step breakpoints at the clock generator's edges (pending row convert_cpu).
+     - convert bench (cpu_s). Still open: a corner takes 1295 to 1459 CPU s in the CI run of commit 0bc2d44, because the run needs step breakpoints at the clock generator's edges and the extracted core has 135 transistor instances where its schematic has 41 (pending row convert_cpu). That CI run took 1662 s, inside its 30 minutes, once the refgen bench took the same step control.
    * - 10
      - A self-biased cell with a positive-TC resistor falls to 0.6 of its typical current at -40 C and starves OTA1.
      - minor

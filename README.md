@@ -27,7 +27,7 @@ decision does not disturb the 550 mV node that both integrators use as virtual g
 ## Results
 
 All figures below come from one run of `.ci/run` (`signoff run` whole on both configurations) on a fresh clone of
-commit 3302086 on 2026-12-23, except where a row names another run. The circuits and benches here are the same as in
+commit 0bc2d44 on 2026-12-24, except where a row names another run. The circuits and benches here are the same as in
 that commit. In the Source column, "extracted core" means that the bench simulates refcore (and refcore_plain) as the
 netlist extracted from its layout, and "schematic" that every cell in the bench is a schematic. The other cells
 (OTAs, switches, bias, clock generator, DAC logic) are schematics in every bench. The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's log. The
@@ -50,19 +50,21 @@ full list of open rows is signoff/pending, which CI prints.
 | vcm follower phase margin (deg) | 55 | 63.1 | 65.1 | 71.4 | 64.5 | refgen_loop | schematic |
 | vref error, worst of 12 samples (%) | 1 | 0.79 | 0.83 | 0.82 | 0.64 | refgen | extracted core |
 | vcm error, worst of 12 samples (%) | 2 | 0.79 | 0.77 | 0.91 | 0.75 | refgen | extracted core |
-| vcm residue, worst of 12 samples (mV) | 0.2 (own row) | 0.067 | 0.087 | 0.188 | 0.154 | refgen | extracted core |
-| vref move per pC, worst of 12 samples (mV/pC) | 0.5, a design target | 0.035 | 0.107 | 0.309 | 1.87 | refgen | extracted core |
+| vcm residue, worst of 12 samples (mV) | 0.2 (own row) | 0.068 | 0.090 | 0.186 | 0.151 | refgen | extracted core |
+| vref move per pC, worst of 12 samples (mV/pC) | 0.5, a design target | 0.034 | 0.112 | 0.311 | 1.86 | refgen | extracted core |
 | Bias t90 after a 10 us ramp (us) | 20 | 5.33 | 7.61 | 5.54 | 3.35 | startup | schematic |
 | Bias current settled against its working state (%) | 10 (own row) | below 0.0001 | below 0.0001 | below 0.0001 | below 0.0001 | startup | schematic |
 | Kickback ratio, low-kickback over plain | 0.5 | 0.239 | 0.228 | 0.209 | 0.249 | kickback | extracted core |
 | Kick on vcm, low-kickback and plain (mV) | none | 0.047, 0.199 | 0.029, 0.129 | 0.036, 0.174 | 0.074, 0.297 | kickback | extracted core |
 | Comparator decision after the opposite one (ns) | 20 (own row) | 1.19 | 3.14 | 2.11 | 0.79 | kickback | extracted core |
-| CPU time of the convert bench (s) | 480, a design target | 1846 | 1910 | 2091 | 1762 | convert | extracted core |
+| CPU time of the convert bench (s) | 480, a design target | 1308 | 1397 | 1459 | 1295 | convert | extracted core |
+| CPU time of the refgen bench, 12 samples (s) | none | 1031 | 1138 | 1141 | 1030 | refgen | extracted core |
 
 Power has its limit at tt only. The other corners are printed for the record. The drawn core alone, in
 signoff/refcore.toml at tt, gives a vref error of 0.037% and a vcm error of 0.094% with ib from a bench source.
-The convert bench misses its CPU target, and with the extracted core the whole CI run took 2708 s, over the 30
-minutes that it is given. Both stand in signoff/pending as convert_cpu. The vref move per pC misses its design
+The convert bench misses its CPU target (convert_cpu on the pending list). The whole CI run took 1662 s on the eight
+cores of this machine, once the refgen bench took the convert bench's step control (the note in doc/failures on the
+refgen bench's step control); one refgen sample of 48, at ss_cold, stalled at reltol 1e-3 and ran again at 1e-4. The vref move per pC misses its design
 target at ff_hot (vref_residue), and with mismatch the first integrator's offset is several millivolts
 (integrator1_offset_mismatch).
 
@@ -164,7 +166,7 @@ The matching is drawn as follows:
   latch outputs.
 
 Every port is labelled on metal in the top cell. The figures below come from `signoff run signoff/refcore.toml` in
-the same run of commit 3302086.
+the same run of commit 0bc2d44.
 
 | Cell | Area (um^2) | Wiring capacitance (fF) | DRC (KLayout deck) | LVS (Magic extraction against the schematic) |
 |---|---|---|---|---|
@@ -183,7 +185,7 @@ drawn core alone: DRC, LVS, area and wiring capacitance, and its reference level
 | convert | gazdel | the whole modulator at vin = 0.5 V through 10 kOhm from a dead chip: vdd ramps from 0 V in 10 us, the 256 kHz clock starts at 11 us, rst is released at the first phase-1 instant 40 us after vdd passes 1.08 V, then 32 + 256 periods |
 | ota_loop | gazdel | each OTA in both of its phase networks with the real capacitors and switches, loop broken at the output by Tian's method |
 | refgen_loop | gazdel | the vref buffer and the vcm follower, each loop broken between its output and its feedback port |
-| refgen | gazdel | the extracted refcore under the switched-capacitor load of both integrators, clocked by the clock generator and driven through the DAC logic from the ideal loop's bits, 12 fixed-seed mismatch samples a corner |
+| refgen | gazdel | the extracted refcore under the switched-capacitor load of both integrators, clocked by the clock generator and driven through the DAC logic from the ideal loop's bits, 12 fixed-seed mismatch samples a corner; like convert, it places step breakpoints at the clock generator's own edges and runs at reltol 1e-3, and a sample that stalls runs once more at 1e-4 |
 | integrator1 | gazdel | the first integrator at vin = 0.4 V with the bit alternating, its offset from the drift of x1 over 32 periods with the vin, vref and vcm errors taken out |
 | startup | gazdel | the bias cell with the loads that it has in the modulator, supply ramped from 0 V in 10 us, against the working state of the same instance |
 | kickback | gazdel | the extracted refcore and refcore_plain side by side, each threshold found by bisection after the opposite decision, then a decision 1 mV past it, with q loaded by the DAC logic |

@@ -12,3 +12,9 @@ The bench's time-out is now 45 minutes (commit 3302086), and the next `.ci/run` 
 2091 CPU s a corner, in 2708 s. That is not a fix. CI still runs over its 30 minutes, and the plan's 8 CPU minutes
 a corner are further away. Both stay on the pending list as convert_cpu until convert's transistor count or
 iterations, or the refgen bench's 48 samples, cost less.
+
+The refgen bench then took the convert bench's step control: breakpoints at the clock generator's own edges at
+reltol 1e-3, with a stalled sample run again at 1e-4 (the note on the refgen bench's step control). Its 48 samples
+took 4340 CPU s in the `.ci/run` of commit 0bc2d44 (2026-12-24) against 9141 s before, convert took 1295 to 1459 CPU s
+a corner, and the whole run took 1662 s, inside its 30 minutes. The plan's 8 CPU minutes for a convert corner are
+still missed and stay on the pending list as convert_cpu.
