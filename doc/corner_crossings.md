@@ -15,13 +15,13 @@ schematics. The table gives the worst figure of each row over the six crossings 
 | Reference buffer phase margin with its load, schematic | at least 55 | 64.839 | deg | tt_cold | 64.839 | 76.219 | met on the schematic |
 | vcm follower phase margin with its load, schematic | at least 55 | 59.13 | deg | ss_cold_bcs | 59.13 | 71.511 | met on the schematic |
 | Bias current reaches 90% of final after the start of a 10 us supply ramp, transistors | at most 20 | 7.9771 | us | ss_cold_bcs | 2.8256 | 7.9771 | met on the schematic |
-| Buffered 800 mV against the bench input, fixed-seed mismatch, transistors | at most 1 | 0.39613 | % | ff_hot_low sample 2 | 0.057763 | 0.39613 | met on the schematic |
-| 550 mV against ideal, fixed-seed mismatch, transistors | at most 2 | 0.72425 | % | ss_hot_high sample 1 | 0.0078545 | 0.72425 | met on the schematic |
+| Buffered 800 mV against the bench input, fixed-seed mismatch, transistors | at most 1 | 0.39614 | % | ff_hot_low sample 2 | 0.057763 | 0.39614 | met on the schematic |
+| 550 mV against ideal, fixed-seed mismatch, transistors | at most 2 | 0.72436 | % | ss_hot_high sample 1 | 0.0076364 | 0.72436 | met on the schematic |
 | Peak disturbance of the 550 mV node, low-kickback over plain StrongArm, extracted | at most 0.5 | 0.26205 |  | ss_hot_high | 0.18912 | 0.26205 | met on the schematic |
 | OTA1 loop gain at 100 Hz in its integrator, lower of both phases, schematic | at least 50 | 54.992 | dB | ff_hot_wcs | 54.992 | 63.037 | met on the schematic |
 | OTA2 loop gain at 100 Hz in its integrator, lower of both phases, schematic | at least 45 | 49.759 | dB | ff_hot_wcs | 49.759 | 62.9 | met on the schematic |
 | First integrator's own input offset (OTA, charge injection, switch leakage) from the drift of x1 over 32 periods at vin = 0.4 V with the bit alternating, vin, vref and vcm levels taken out, schematic | at most 1 | 0.51641 | mV | ff_hot_wcs | 0.026598 | 0.51641 | met on the schematic |
-| vcm at the end of phase 1 against the end of the phase 2 that follows, worst after a 0 or a 1, clocked by the clock generator and DAC logic, fixed-seed mismatch, transistors | at most 0.2 | 0.162 | mV | ss_hot_high sample 2 | 0.0346 | 0.162 | met on the schematic |
+| vcm at the end of phase 1 against the end of the phase 2 that follows, worst after a 0 or a 1, clocked by the clock generator and DAC logic, fixed-seed mismatch, transistors | at most 0.2 | 0.1613 | mV | ss_hot_high sample 2 | 0.0292 | 0.1613 | met on the schematic |
 | Bias current settled after the supply ramp against the same cell held in its working state, transistors | at most 10 | 0.00013671 | % | ff_hot_wcs | 1.8765e-05 | 0.00013671 | met on the schematic |
 | Low-kickback comparator decides 1 mV beyond its own threshold after the opposite decision, clock edge to q | at most 20 | 3.1077 | ns | ss_cold_bcs | 0.80997 | 3.1077 | met on the schematic |
 
