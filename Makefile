@@ -10,8 +10,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 DRAWN := refcore refcore_plain
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LVS := $(DRAWN:%=build/lvs/%.spice)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlists layout pictures convert range crossings test unit signoff clean
+.PHONY: all netlists layout merged pictures convert range crossings test unit signoff clean
 
 all: convert
 
@@ -56,6 +57,15 @@ build/lvs/refcore_plain.spice: build/cells/refgen.spice build/cells/strongarm_pl
 	mkdir -p build/lvs
 	cat $^ > $@
 
+# Extract the drawn core and merge each device's parallel fingers, which the modulator's benches simulate
+# Magic writes every finger as its own device. Merged by summed width, finger count, areas and perimeters,
+# never by m, each device keeps the mismatch of its whole area.
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/lvs/%.spice gazdel/fingers.py
+	signoff extract signoff/refcore.toml $*
+	$(PYTHON) -m gazdel.fingers build/extracted/$*.spice $@
+
 # Pictures of the drawn cells for the README; they are committed
 pictures: $(LAYOUTS)
 	for cell in $(DRAWN); do \
@@ -63,15 +73,15 @@ pictures: $(LAYOUTS)
 	done
 
 # Simulate the modulator at the typical corner
-convert: netlists layout
+convert: netlists layout merged
 	signoff sim signoff/gazdel.toml convert --corner tt
 
 # Record the modulator near both ends of the input range, outside CI
-range: netlists layout
+range: netlists layout merged
 	$(PYTHON) benches/range.py
 
 # Record each block's shortest bench at the crossings of the corners, outside CI
-crossings: netlists layout
+crossings: netlists layout merged
 	$(PYTHON) benches/crossings.py
 
 unit:
@@ -79,7 +89,7 @@ unit:
 
 # Run both configurations whole at the same time, and fail if either fails
 # The drawn core's checks take under a minute beside the modulator's benches; their report follows the modulator's.
-signoff: netlists layout
+signoff: netlists layout merged
 	status=0; \
 	signoff run signoff/refcore.toml > build/refcore_signoff.log 2>&1 & drawn=$$!; \
 	signoff run signoff/gazdel.toml || status=1; \
