@@ -21,7 +21,7 @@ def ideal_with(**changes):
     return dataclasses.replace(model.ideal_parameters(), **changes)
 
 
-def flat_ota(gain_db, output_v=(0.25, 0.4, 0.55, 0.7, 0.85)):
+def ota_with_gain(gain_db, output_v=(0.25, 0.4, 0.55, 0.7, 0.85)):
     return dataclasses.replace(
         model.ideal_parameters().ota1, output_v=np.array(output_v, dtype=float),
         gain_db=np.broadcast_to(np.asarray(gain_db, dtype=float), len(output_v)).copy())
@@ -195,7 +195,7 @@ def test_quadratic_one_level_gives_its_second_harmonic():
 def test_constant_gain_shrinks_the_first_steps():
     print("40 dB OTAs take 1/(1 + C_total/(C_feedback A)) of each first step at 0.5 V")
     parameters = ideal_with(
-        ota1=flat_ota(40.0), ota2=flat_ota(40.0),
+        ota1=ota_with_gain(40.0), ota2=ota_with_gain(40.0),
         capacitors=dataclasses.replace(model.ideal_parameters().capacitors, vg1=30e-15, vg2=20e-15))
     caps = parameters.capacitors
     _, x1, x2 = model.simulate(parameters, 0.5, 2, terms={"ota_gain"})
@@ -209,7 +209,7 @@ def test_falling_gain_is_integrated_over_the_step():
     print("1/A from 1e-3 at 0.55 V to 0.1 at 0.85 V: the step solves the charge balance with e(x) in closed form")
     output = np.linspace(0.25, 0.85, 5)
     inverse = np.array([0.1, 0.01, 1e-3, 0.01, 0.1])
-    parameters = ideal_with(ota1=flat_ota(-20 * np.log10(inverse), output_v=output))
+    parameters = ideal_with(ota1=ota_with_gain(-20 * np.log10(inverse), output_v=output))
     caps = parameters.capacitors
 
     # Integrate 1/A, linear from 1e-3 at 0.55 V to 0.01 at 0.7 V, in closed form
@@ -267,20 +267,20 @@ def test_phase1_residual_reaches_c3():
 def test_swing_ends_in_either_order():
     print("40 dB crossings at 0.30 and 0.80 V, then a narrow low side and a wide high side")
     output = np.array([0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85])
-    ota = flat_ota([30, 50, 60, 60, 60, 50, 30], output_v=output)
+    ota = ota_with_gain([30, 50, 60, 60, 60, 50, 30], output_v=output)
     assert model.swing(ota) == pytest.approx((0.30, 0.80))
-    ota = flat_ota([20, 30, 45, 60, 60, 60, 60], output_v=output)
+    ota = ota_with_gain([20, 30, 45, 60, 60, 60, 60], output_v=output)
     assert model.swing(ota) == pytest.approx((0.35 + 0.1 * 10 / 15, 0.85))
-    assert all(math.isnan(end) for end in model.swing(flat_ota([30, 30, 35, 35, 35, 30, 30], output_v=output)))
+    assert all(math.isnan(end) for end in model.swing(ota_with_gain([30, 30, 35, 35, 35, 30, 30], output_v=output)))
 
 
 def test_usable_range_follows_the_swing_of_ota1():
     print("a narrow OTA1 swing on one side, then on the other, moves only that end of the usable range")
     output = np.array([0.25, 0.3, 0.35, 0.45, 0.55, 0.65, 0.75, 0.8, 0.85])
-    low_side = flat_ota([30, 30, 30, 70, 70, 70, 70, 70, 70], output_v=output)
-    wide = model.usable_range(ideal_with(ota1=flat_ota([70] * 9, output_v=output)))
+    low_side = ota_with_gain([30, 30, 30, 70, 70, 70, 70, 70, 70], output_v=output)
+    wide = model.usable_range(ideal_with(ota1=ota_with_gain([70] * 9, output_v=output)))
     narrow_low = model.usable_range(ideal_with(ota1=low_side))
-    narrow_high = model.usable_range(ideal_with(ota1=flat_ota([70, 70, 70, 70, 70, 70, 30, 30, 30], output_v=output)))
+    narrow_high = model.usable_range(ideal_with(ota1=ota_with_gain([70, 70, 70, 70, 70, 70, 30, 30, 30], output_v=output)))
     print(f"wide {wide.low_v} to {wide.high_v} V, narrow low side {narrow_low.low_v} to {narrow_low.high_v} V, "
           f"narrow high side {narrow_high.low_v} to {narrow_high.high_v} V")
     assert narrow_low.low_v > wide.low_v + 0.02 and narrow_low.high_v == wide.high_v
