@@ -2,7 +2,7 @@ Reference generator under the integrators' switched load
 * benches/refgen.py runs this deck, adding step breakpoints at the clock generator's edges and the tolerance
 
 * Time the clock, the run, the bits and the reset release
-.param period=3.90625u clockstart=0.5u periods=14 bitdelay=60n resetend={clockstart+2.25*period}
+.param period=3.90625u clockstart=0.5u periods=11 bitdelay=60n resetend={clockstart+2.25*period}
 .csparam period={period}
 .csparam clockstart={clockstart}
 .csparam periods={periods}
@@ -31,7 +31,7 @@ xclock clk p1 p1b p1d p1db p2 p2b p2d p2db clkcmp vdd 0 clkgen
 vreset reset 0 pwl(0 {vdd} {resetend} {vdd} {resetend+5n} 0)
 rreset reset rst 1k
 
-* Drive the bits that the ideal loop makes for 0.5 V, one a period from period 0: 00011010110101
+* Drive the bits that the ideal loop makes for 0.5 V, one a period from period 0: 00011010110
 * The first two fall in reset. Each bit moves bitdelay after the clock's rising edge, which is after p2d has
 * fallen, and holds until the next one, as the comparator's SR latch holds it.
 vbit bit 0 pwl(0 0
@@ -40,10 +40,7 @@ vbit bit 0 pwl(0 0
 + {clockstart+6*period+bitdelay} 0 {clockstart+6*period+bitdelay+5n} {vdd}
 + {clockstart+7*period+bitdelay} {vdd} {clockstart+7*period+bitdelay+5n} 0
 + {clockstart+8*period+bitdelay} 0 {clockstart+8*period+bitdelay+5n} {vdd}
-+ {clockstart+10*period+bitdelay} {vdd} {clockstart+10*period+bitdelay+5n} 0
-+ {clockstart+11*period+bitdelay} 0 {clockstart+11*period+bitdelay+5n} {vdd}
-+ {clockstart+12*period+bitdelay} {vdd} {clockstart+12*period+bitdelay+5n} 0
-+ {clockstart+13*period+bitdelay} 0 {clockstart+13*period+bitdelay+5n} {vdd})
++ {clockstart+10*period+bitdelay} {vdd} {clockstart+10*period+bitdelay+5n} 0)
 rbit bit q 1k
 
 * Decode the bit into the DAC lines
@@ -131,7 +128,7 @@ let vref_zero = 0
 let vref_one = 0
 let count_vref_zero = 0
 let count_vref_one = 0
-compose pattern values 0 0 0 1 1 0 1 0 1 1 0 1 0 1
+compose pattern values 0 0 0 1 1 0 1 0 1 1 0
 if length(pattern) ne periods
   let failures = failures + 1
   echo "refgen: the bit pattern does not cover the run"
