@@ -80,9 +80,10 @@ class Reference:
     vref_zero_v: np.ndarray
     vref_one_v: np.ndarray
     vref_phase1_v: np.ndarray
-    vcm_v: np.ndarray
-    vcm_residue_zero_v: np.ndarray
-    vcm_residue_one_v: np.ndarray
+    vcm_zero_v: np.ndarray
+    vcm_one_v: np.ndarray
+    vcm_phase1_zero_v: np.ndarray
+    vcm_phase1_one_v: np.ndarray
 
 
 @dataclass(frozen=True, eq=False)
@@ -127,9 +128,10 @@ def ideal_parameters():
             vref_zero_v=np.full(1, VREF),
             vref_one_v=np.full(1, VREF),
             vref_phase1_v=np.full(1, VREF),
-            vcm_v=np.full(1, VCM),
-            vcm_residue_zero_v=np.zeros(1),
-            vcm_residue_one_v=np.zeros(1),
+            vcm_zero_v=np.full(1, VCM),
+            vcm_one_v=np.full(1, VCM),
+            vcm_phase1_zero_v=np.full(1, VCM),
+            vcm_phase1_one_v=np.full(1, VCM),
         ),
     )
 
@@ -188,15 +190,15 @@ def load_parameters(source):
         raise ValueError(f"reference.vin_v: needs 1 to 3 inputs, got {vin.size}")
     _ascending(vin, "reference.vin_v")
     level = (lambda v: 0 < v <= SUPPLY_MAX, "between 0 and 1.32 V")
-    residue = (lambda v: abs(v) < 0.1, "within 0.1 V of zero")
     reference = Reference(
         vin_v=vin,
         vref_zero_v=_list(section, "reference.", "vref_zero_v", vin.size, *level),
         vref_one_v=_list(section, "reference.", "vref_one_v", vin.size, *level),
         vref_phase1_v=_list(section, "reference.", "vref_phase1_v", vin.size, *level),
-        vcm_v=_list(section, "reference.", "vcm_v", vin.size, *level),
-        vcm_residue_zero_v=_list(section, "reference.", "vcm_residue_zero_v", vin.size, *residue),
-        vcm_residue_one_v=_list(section, "reference.", "vcm_residue_one_v", vin.size, *residue),
+        vcm_zero_v=_list(section, "reference.", "vcm_zero_v", vin.size, *level),
+        vcm_one_v=_list(section, "reference.", "vcm_one_v", vin.size, *level),
+        vcm_phase1_zero_v=_list(section, "reference.", "vcm_phase1_zero_v", vin.size, *level),
+        vcm_phase1_one_v=_list(section, "reference.", "vcm_phase1_one_v", vin.size, *level),
     )
 
     return Parameters(
@@ -492,14 +494,17 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
     else:
         vref_one = np.full(shape, VREF)
         vref_phase1 = np.full(shape, VREF)
+    # vcm ends phase 2 at a level set by that period's own bit, and phase 1 at one set by the bit before
     if "vcm" in active:
-        vcm2 = _through(reference.vin_v, reference.vcm_v, signal)
-        residue_zero = _through(reference.vin_v, reference.vcm_residue_zero_v, signal)
-        residue_one = _through(reference.vin_v, reference.vcm_residue_one_v, signal)
+        vcm2_after_zero = _through(reference.vin_v, reference.vcm_zero_v, signal)
+        vcm2_change = _through(reference.vin_v, reference.vcm_one_v, signal) - vcm2_after_zero
+        vcm1_after_zero = _through(reference.vin_v, reference.vcm_phase1_zero_v, signal)
+        vcm1_change = _through(reference.vin_v, reference.vcm_phase1_one_v, signal) - vcm1_after_zero
     else:
-        vcm2 = np.full(shape, VCM)
-        residue_zero = np.zeros(shape)
-        residue_one = np.zeros(shape)
+        vcm2_after_zero = np.full(shape, VCM)
+        vcm2_change = np.zeros(shape)
+        vcm1_after_zero = np.full(shape, VCM)
+        vcm1_change = np.zeros(shape)
 
     # Draw the noise at each integrator's input
     input1 = signal.copy()
@@ -513,7 +518,7 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
         noise2 += ota_noise(ota2, clock.frequency_hz, rows, periods, generators[3]).T
 
     offset1 = parameters.integrator1_offset_v if "integrator1_offset" in active else 0.0
-    threshold = vcm2 + (parameters.comparator_offset_v if "comparator_offset" in active else 0.0)
+    comparator_offset = parameters.comparator_offset_v if "comparator_offset" in active else 0.0
     settling = "settling" in active
     tables = [_gain_error_table(ota) if "ota_gain" in active else None for ota in (ota1, ota2)]
 
@@ -526,20 +531,17 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
     # Gather the charge that does not depend on the loop's state
     c1, c2, c3, c4, c5 = caps.c1, caps.c2, caps.c3, caps.c4, caps.c5
     cvg1, cvg2 = caps.vg1, caps.vg2
-    vcm1_after_zero = vcm2 + residue_zero
-    residue_change = residue_one - residue_zero
-    vg1_rest = vcm2 + offset1
     sampled1 = c1 * input1
-    fixed2 = c3 * noise2 - c3 * vcm2 + c4 * vref_phase1 / 2
+    fixed2 = c3 * noise2 + c4 * vref_phase1 / 2
     phase1_share = c3 / (c3 + c2)
     bits, states1, states2 = [], [], []
 
     # Release the reset with both integrators at vcm and the bit at 0
-    x1 = vcm2[0].copy()
-    x2 = vcm2[0].copy()
-    vg1 = vg1_rest[0] - e1(x1)
-    vg2 = vcm2[0] - e2(x2)
-    vcm2_before = vcm2[0]
+    x1 = vcm2_after_zero[0].copy()
+    x2 = vcm2_after_zero[0].copy()
+    vg1 = x1 + offset1 - e1(x1)
+    vg2 = x2 - e2(x2)
+    vcm2_before = vcm2_after_zero[0]
     q = np.zeros(rows, dtype=bool)
     q_before = q
 
@@ -551,7 +553,8 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
         # Sample x1 on C3 while OTA1 recovers from the load step
         # vg1 follows vcm while C2 holds its charge, so x1 moves with vcm's residue. The x1 node's own wire and
         # output capacitance are left out of the step, which overstates it by about 1% for 30 fF on x1.
-        vcm1 = vcm1_after_zero[n] + q_before * residue_change[n]
+        vcm1 = vcm1_after_zero[n] + q_before * vcm1_change[n]
+        vcm2 = vcm2_after_zero[n] + q * vcm2_change[n]
         x1s = x1 + (vcm1 - vcm2_before)
         if settling:
             x1s -= settling_error((x1 - vcm1) * phase1_share, ota1.slew_v_per_s, ota1.tau_phase1_s, clock.phase1_s)
@@ -562,31 +565,31 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
         # takes vg1[n+1] from the last x1[n+1]. The error shrinks by about 1.15/A1 a pass.
         vdac = q * vref_one[n]
         known1 = (c2 * x1 + sampled1[n] - c1 * (vdac + vcm1) - (c2 + cvg1) * vg1) / c2
-        vg1_next = vg1 + (vcm2[n] - vcm2_before)
+        vg1_next = vg1 + (vcm2 - vcm2_before)
         x1_next = known1 + (c1 + c2 + cvg1) / c2 * vg1_next
         for _ in range(GAIN_PASSES if tables[0] is not None else 0):
-            x1_next = known1 + (c1 + c2 + cvg1) / c2 * (vg1_rest[n] - e1(x1_next))
+            x1_next = known1 + (c1 + c2 + cvg1) / c2 * (vcm2 + offset1 - e1(x1_next))
         if settling:
             x1_next -= settling_error(x1_next - x1, ota1.slew_v_per_s, ota1.tau_phase2_s, clock.phase2_s)
 
         # Integrate the second stage
         # C5 x2[n+1] = C5 x2[n] + C3 (x1s[n] - vcm1[n]) + C3 (vg2[n+1] - vcm2[n]) + C4 (vg2[n+1] - vcm1[n])
         #              + C4 (vref1[n]/2 - vdac[n]) + (C5 + Cvg2)(vg2[n+1] - vg2[n]), gathered the same way.
-        known2 = (c5 * x2 + c3 * x1s + fixed2[n] - (c3 + c4) * vcm1 - c4 * vdac - (c5 + cvg2) * vg2) / c5
-        vg2_next = vg2 + (vcm2[n] - vcm2_before)
+        known2 = (c5 * x2 + c3 * x1s + fixed2[n] - c3 * vcm2 - (c3 + c4) * vcm1 - c4 * vdac - (c5 + cvg2) * vg2) / c5
+        vg2_next = vg2 + (vcm2 - vcm2_before)
         x2_next = known2 + (c3 + c4 + c5 + cvg2) / c5 * vg2_next
         for _ in range(GAIN_PASSES if tables[1] is not None else 0):
-            x2_next = known2 + (c3 + c4 + c5 + cvg2) / c5 * (vcm2[n] - e2(x2_next))
+            x2_next = known2 + (c3 + c4 + c5 + cvg2) / c5 * (vcm2 - e2(x2_next))
         if settling:
             x2_next -= settling_error(x2_next - x2, ota2.slew_v_per_s, ota2.tau_phase2_s, clock.phase2_s)
 
         # Decide the next bit in the gap after phase 2
         q_before = q
-        q = x2_next > threshold[n]
-        vg1 = vg1_rest[n] - e1(x1_next)
-        vg2 = vcm2[n] - e2(x2_next)
+        q = x2_next > vcm2 + comparator_offset
+        vg1 = vcm2 + offset1 - e1(x1_next)
+        vg2 = vcm2 - e2(x2_next)
         x1, x2 = x1_next, x2_next
-        vcm2_before = vcm2[n]
+        vcm2_before = vcm2
 
     return np.array(bits, dtype=int).T, np.array(states1).T, np.array(states2).T
 
@@ -706,19 +709,22 @@ class UsableRange:
 def expected_density(parameters, vin, terms="all"):
     """Ones-density that the first integrator's mean charge balance gives at DC.
 
-    A one feeds back vref_one, and vcm's residue after each bit adds to the input, so the density d solves
-    d vref_one = vin + offset - ((1 - d) residue_zero + d residue_one).
+    A one feeds back vref_one, and each period adds vcm's move from the end of its phase 1 (set by the bit
+    before) to the end of its phase 2 (set by its own bit), so the density d solves
+    d vref_one = vin + offset + (1 - d)(vcm_zero - vcm_phase1_zero) + d (vcm_one - vcm_phase1_one).
     """
     active = term_set(terms)
     vin = np.asarray(vin, dtype=float)
     reference = parameters.reference
     one = _through(reference.vin_v, reference.vref_one_v, vin) if "vref" in active else VREF
-    after_zero = after_one = 0.0
+    move_zero = move_one = 0.0
     if "vcm" in active:
-        after_zero = _through(reference.vin_v, reference.vcm_residue_zero_v, vin)
-        after_one = _through(reference.vin_v, reference.vcm_residue_one_v, vin)
+        move_zero = (_through(reference.vin_v, reference.vcm_zero_v, vin)
+                     - _through(reference.vin_v, reference.vcm_phase1_zero_v, vin))
+        move_one = (_through(reference.vin_v, reference.vcm_one_v, vin)
+                    - _through(reference.vin_v, reference.vcm_phase1_one_v, vin))
     offset = parameters.integrator1_offset_v if "integrator1_offset" in active else 0.0
-    return (vin + offset - after_zero) / (one + after_one - after_zero)
+    return (vin + offset + move_zero) / (one - move_one + move_zero)
 
 
 def usable_range(parameters, seed=1, terms="all"):

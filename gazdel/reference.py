@@ -172,10 +172,10 @@ def _largest(values):
 
 
 def sort_moves(bits, samples, first=FIRST_COUNTED):
-    """Means over the loop periods from first on: vref by each period's own bit, vcm's residue by the bit before.
+    """Means over the loop periods from first on: vref and vcm at the end of phase 2 by each period's own bit,
+    vcm at the end of phase 1 and its residue by the bit before.
 
-    The residue of a period is vcm at the end of its phase 1 minus vcm at the end of its phase 2. vcm at the end of
-    phase 2 is also given by the period's own bit, for printing.
+    The residue of a period is vcm at the end of its phase 1 minus vcm at the end of its phase 2.
     """
     bits = np.asarray([int(bit) for bit in bits])
     lengths = {len(values) for values in samples.values()}
@@ -187,7 +187,8 @@ def sort_moves(bits, samples, first=FIRST_COUNTED):
     vref = samples["vref_phase2"][first:]
     residue = samples["vcm_phase1"][first:] - samples["vcm_phase2"][first:]
     vcm = samples["vcm_phase2"][first:]
-    figures, worst, counts, by_bit = {}, {}, {}, {}
+    vcm_phase1 = samples["vcm_phase1"][first:]
+    figures, worst, counts = {}, {}, {}
     for level, name in ((0, "zero"), (1, "one")):
         levels, residues = vref[own == level], residue[before == level]
         if not len(levels) or not len(residues):
@@ -198,10 +199,11 @@ def sort_moves(bits, samples, first=FIRST_COUNTED):
         figures[f"vcm_residue_{name}_v"] = float(residues.mean())
         worst[f"vcm_residue_{name}_v"] = _largest(residues)
         counts[f"vcm_residue_{name}"] = int(len(residues))
-        by_bit[f"vcm_{name}_v"] = float(vcm[own == level].mean())
+        figures[f"vcm_{name}_v"] = float(vcm[own == level].mean())
+        figures[f"vcm_phase1_{name}_v"] = float(vcm_phase1[before == level].mean())
     figures["vref_phase1_v"] = float(samples["vref_phase1"][first:].mean())
     figures["vcm_v"] = float(vcm.mean())
-    return figures, {"worst": worst, "counts": counts, "vcm_by_bit": by_bit}
+    return figures, {"worst": worst, "counts": counts}
 
 
 def check_moves(figures):
@@ -209,8 +211,9 @@ def check_moves(figures):
     for name in ("vref_zero_v", "vref_one_v", "vref_phase1_v"):
         if not VREF_RANGE[0] < figures[name] < VREF_RANGE[1]:
             raise ValueError(f"{name} of {figures[name]:.6f} V is outside {VREF_RANGE} V")
-    if not VCM_RANGE[0] < figures["vcm_v"] < VCM_RANGE[1]:
-        raise ValueError(f"vcm_v of {figures['vcm_v']:.6f} V is outside {VCM_RANGE} V")
+    for name in ("vcm_v", "vcm_zero_v", "vcm_one_v", "vcm_phase1_zero_v", "vcm_phase1_one_v"):
+        if not VCM_RANGE[0] < figures[name] < VCM_RANGE[1]:
+            raise ValueError(f"{name} of {figures[name]:.6f} V is outside {VCM_RANGE} V")
     for name in ("vcm_residue_zero_v", "vcm_residue_one_v"):
         if abs(figures[name]) > RESIDUE_LIMIT:
             raise ValueError(f"{name} of {figures[name] * 1e3:.3f} mV is over {RESIDUE_LIMIT * 1e3:.0f} mV")
@@ -298,7 +301,8 @@ def reference_block(header, netlist, folder, supply, inputs=INPUTS, reltol=1e-3)
         run = reference_moves(header, netlist, folder / f"vin_{vin * 1e3:.0f}mv", supply, vin, reltol, markers)
         cpu += run["cpu_s"]
         runs.append(run)
-    keys = ["vin_v", "vref_zero_v", "vref_one_v", "vref_phase1_v", "vcm_v", "vcm_residue_zero_v", "vcm_residue_one_v"]
+    keys = ["vin_v", "vref_zero_v", "vref_one_v", "vref_phase1_v", "vcm_zero_v", "vcm_one_v", "vcm_phase1_zero_v",
+            "vcm_phase1_one_v"]
     section = {key: [run[key] for run in runs] for key in keys}
     return {"reference": section, "runs": runs, "cpu_s": cpu}
 

@@ -119,8 +119,9 @@ def test_comparator_offset_moves_x2(offset):
 
 @pytest.mark.parametrize("field, values, terms", [
     ("vref_one_v", [0.81], {"vref"}),
-    ("vcm_residue_zero_v", [0.008], {"vcm"}),
-    ("vcm_residue_one_v", [-0.012], {"vcm"}),
+    ("vcm_phase1_zero_v", [0.558], {"vcm"}),
+    ("vcm_phase1_one_v", [0.538], {"vcm"}),
+    ("vcm_one_v", [0.545], {"vcm"}),
 ])
 def test_reference_error_moves_the_count(field, values, terms):
     print(f"{field} of {values[0]} V moves the count at 0.4 V as the mean charge balance says")
@@ -140,7 +141,7 @@ def test_vcm_residue_in_the_first_period():
     residue = 0.005
     parameters = model.ideal_parameters()
     parameters = dataclasses.replace(parameters, reference=dataclasses.replace(
-        parameters.reference, vcm_residue_zero_v=np.array([residue])))
+        parameters.reference, vcm_phase1_zero_v=np.array([0.55 + residue])))
     caps = parameters.capacitors
     _, x1, x2 = model.simulate(parameters, 0.3, 2, terms={"vcm"})
     assert x1[0, 1] - 0.55 == pytest.approx(caps.c1 / caps.c2 * (0.3 - residue), rel=1e-9)
@@ -164,7 +165,7 @@ def test_vcm_residue_follows_the_bit_before():
     residue = 0.004
     parameters = model.ideal_parameters()
     parameters = dataclasses.replace(parameters, reference=dataclasses.replace(
-        parameters.reference, vcm_residue_one_v=np.array([residue])))
+        parameters.reference, vcm_phase1_one_v=np.array([0.55 + residue])))
     ratio = parameters.capacitors.c1 / parameters.capacitors.c2
     bits, x1, _ = model.simulate(parameters, 0.5, 4, terms={"vcm"})
     assert list(bits[0, :3]) == [0, 1, 1]
@@ -183,8 +184,8 @@ def test_quadratic_one_level_gives_its_second_harmonic():
     parameters = model.ideal_parameters()
     parameters = dataclasses.replace(parameters, reference=dataclasses.replace(
         parameters.reference, vin_v=points, vref_zero_v=np.full(3, 0.8), vref_phase1_v=np.full(3, 0.8),
-        vref_one_v=0.8 + curvature * (points - 0.4) ** 2, vcm_v=np.full(3, 0.55),
-        vcm_residue_zero_v=np.zeros(3), vcm_residue_one_v=np.zeros(3)))
+        vref_one_v=0.8 + curvature * (points - 0.4) ** 2, vcm_zero_v=np.full(3, 0.55),
+        vcm_one_v=np.full(3, 0.55), vcm_phase1_zero_v=np.full(3, 0.55), vcm_phase1_one_v=np.full(3, 0.55)))
     result = model.sndr(parameters, [-3], terms={"vref"})[0]
     print(f"HD2 {result.hd2_dbc:.2f} dBc against {expected:.2f} dBc")
     assert result.hd2_dbc == pytest.approx(expected, abs=2.0)
@@ -456,3 +457,14 @@ def test_simulate_refuses_bad_input(vin, periods):
     print("a non-finite input, a sequence of the wrong length or a bad period count")
     with pytest.raises(ValueError):
         model.simulate(model.ideal_parameters(), vin, periods)
+
+
+def test_vcm_follows_the_own_bit_in_phase_2():
+    print("vcm 5 mV low at the end of a one's phase 2: C1 sees it as input, and x1 follows vg1 down")
+    parameters = model.ideal_parameters()
+    parameters = dataclasses.replace(parameters, reference=dataclasses.replace(
+        parameters.reference, vcm_one_v=np.array([0.545])))
+    ratio = parameters.capacitors.c1 / parameters.capacitors.c2
+    bits, x1, x2 = model.simulate(parameters, 0.5, 3, terms={"vcm"})
+    assert list(bits[0, :3]) == [0, 1, 1]
+    assert x1[0, 2] - x1[0, 1] == pytest.approx(ratio * (0.5 - 0.8 - 0.005) - 0.005, rel=1e-9)

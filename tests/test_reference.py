@@ -87,7 +87,11 @@ def test_moves_sort_residues_by_the_bit_before_and_vref_by_the_own_bit(table):
     assert figures["vref_one_v"] - figures["vref_zero_v"] == pytest.approx(2e-4, abs=1e-7)
     assert figures["vref_phase1_v"] == pytest.approx(np.mean(VREF1[first:]), abs=1e-12)
     assert figures["vcm_v"] == pytest.approx(np.mean(PHASE2[first:]), abs=1e-12)
-    assert detail["vcm_by_bit"]["vcm_one_v"] < detail["vcm_by_bit"]["vcm_zero_v"]
+    assert figures["vcm_zero_v"] == pytest.approx(np.array(PHASE2[first:])[own == 0].mean(), abs=1e-12)
+    assert figures["vcm_one_v"] == pytest.approx(np.array(PHASE2[first:])[own == 1].mean(), abs=1e-12)
+    assert figures["vcm_one_v"] < figures["vcm_zero_v"]
+    assert figures["vcm_phase1_zero_v"] == pytest.approx(np.array(PHASE1[first:])[before == 0].mean(), abs=1e-12)
+    assert figures["vcm_phase1_one_v"] == pytest.approx(np.array(PHASE1[first:])[before == 1].mean(), abs=1e-12)
     assert detail["counts"] == {"vref_zero": 3, "vref_one": 3, "vcm_residue_zero": 3, "vcm_residue_one": 3}
 
 
@@ -152,13 +156,16 @@ def test_missing_or_garbled_moves_tables_fail(table):
 
 def test_absurd_levels_are_refused():
     print("a vref far from 0.8 V and a residue of 20 mV")
-    good = {"vref_zero_v": 0.8, "vref_one_v": 0.8002, "vref_phase1_v": 0.8, "vcm_v": 0.55,
+    good = {"vref_zero_v": 0.8, "vref_one_v": 0.8002, "vref_phase1_v": 0.8, "vcm_v": 0.55, "vcm_zero_v": 0.55,
+            "vcm_one_v": 0.5498, "vcm_phase1_zero_v": 0.5501, "vcm_phase1_one_v": 0.5499,
             "vcm_residue_zero_v": 1e-4, "vcm_residue_one_v": -1e-4}
     reference.check_moves(good)
     with pytest.raises(ValueError, match="vref_one_v"):
         reference.check_moves({**good, "vref_one_v": 0.4})
     with pytest.raises(ValueError, match="vcm_residue_zero_v"):
         reference.check_moves({**good, "vcm_residue_zero_v": -0.02})
+    with pytest.raises(ValueError, match="vcm_phase1_one_v"):
+        reference.check_moves({**good, "vcm_phase1_one_v": 0.45})
 
 
 def test_loop_periods_cover_both_bits_in_and_before_the_counted_periods():
