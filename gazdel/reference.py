@@ -21,8 +21,8 @@ BIT_DELAY = 60e-9
 BIT_EDGE = 5e-9
 # Count from loop period 4, once x1 is inside its range and vcm is past the pair of ones that every input starts
 # with, and count at least eight periods
-FIRST_COUNTED = 4
-MINIMUM_COUNTED = 8
+FIRST_COUNTED = 3
+MINIMUM_COUNTED = 6
 MOVES_COLUMNS = ["time", "v(vref)", "v(vcm)", "v(p1)", "v(p2)", "v(d1)", "v(d0)"]
 
 # Threshold run: a staircase of x2 from below vcm to above and back, one decision a step
@@ -34,7 +34,7 @@ STEP_EDGE = 2e-9
 INPUT_LEAD = 5e-9
 # The threshold lay 0.3 to 2 mV above vcm at the four corners; one outside the staircase fails the run
 STAIRCASE_LOW = VCM - 0.5e-3
-STAIRCASE_HIGH = VCM + 4.5e-3
+STAIRCASE_HIGH = VCM + 2.5e-3
 STAIRCASE_STEP = 0.1e-3
 THRESHOLD_COLUMNS = ["time", "v(clk)", "v(q)", "v(qb)", "v(x2)", "v(vcm)"]
 

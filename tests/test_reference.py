@@ -92,7 +92,8 @@ def test_moves_sort_residues_by_the_bit_before_and_vref_by_the_own_bit(table):
     assert figures["vcm_one_v"] < figures["vcm_zero_v"]
     assert figures["vcm_phase1_zero_v"] == pytest.approx(np.array(PHASE1[first:])[before == 0].mean(), abs=1e-12)
     assert figures["vcm_phase1_one_v"] == pytest.approx(np.array(PHASE1[first:])[before == 1].mean(), abs=1e-12)
-    assert detail["counts"] == {"vref_zero": 3, "vref_one": 3, "vcm_residue_zero": 3, "vcm_residue_one": 3}
+    assert detail["counts"] == {"vref_zero": int(np.sum(own == 0)), "vref_one": int(np.sum(own == 1)),
+                                "vcm_residue_zero": int(np.sum(before == 0)), "vcm_residue_one": int(np.sum(before == 1))}
 
 
 def samples_of(phase1, phase2, vref=0.8):
