@@ -416,15 +416,25 @@ def inband_noise(ota, upper_hz, lower_hz=0.0):
     return total
 
 
+def _bin_powers(ota, frequency_hz, periods):
+    """The measured input density integrated over each bin of a run's spectrum, from DC to fs/2.
+
+    The DC bin holds what lies between the first measured frequency and half a bin, which a finite run sees as a
+    slow drift; noise below the first measured frequency is left out.
+    """
+    width = frequency_hz / periods
+    bins = np.fft.rfftfreq(periods, 1 / frequency_hz)
+    edges = np.concatenate((np.maximum(bins - width / 2, 0.0), [frequency_hz / 2]))
+    first = ota.noise_frequency_hz[0]
+    grid = np.geomspace(first, frequency_hz / 2, 20001)
+    values = _density(ota, grid)
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    return np.diff(np.interp(edges, grid, cumulative, left=0.0))
+
+
 def noise_floor(ota, frequency_hz, periods):
     """One-sided density of the white floor that carries the part of noise_sampled_v2 above fs/2."""
-    bins = np.fft.rfftfreq(periods, 1 / frequency_hz)
-    density = _density(ota, bins)
-    weights = np.full(bins.size, 2.0)
-    weights[0] = 1.0
-    if periods % 2 == 0:
-        weights[-1] = 1.0
-    shaped = frequency_hz / 2 * np.sum(weights * density) / periods
+    shaped = float(np.sum(_bin_powers(ota, frequency_hz, periods)))
     floor = 2 * (ota.noise_sampled_v2 - shaped) / frequency_hz
     if floor < 0:
         raise ValueError(
@@ -436,13 +446,18 @@ def noise_floor(ota, frequency_hz, periods):
 def ota_noise(ota, frequency_hz, rows, periods, generator):
     """Input-referred OTA noise, one value a period in each row (an estimate from .noise).
 
-    Its spectrum is the measured density below fs/2 plus a white floor, made by shaping seeded Gaussian
-    noise in the frequency domain, so that its variance is noise_sampled_v2.
+    Its spectrum is the measured density below fs/2, integrated bin by bin, plus a white floor, made by shaping
+    seeded Gaussian noise in the frequency domain, so that its variance is noise_sampled_v2.
     """
     if ota.noise_sampled_v2 == 0:
         return np.zeros((rows, periods))
-    bins = np.fft.rfftfreq(periods, 1 / frequency_hz)
-    density = _density(ota, bins) + noise_floor(ota, frequency_hz, periods)
+    width = frequency_hz / periods
+    powers = _bin_powers(ota, frequency_hz, periods)
+    weights = np.full(powers.size, 2.0)
+    weights[0] = 1.0
+    if periods % 2 == 0:
+        weights[-1] = 1.0
+    density = 2 * powers / (weights * width) + noise_floor(ota, frequency_hz, periods)
     white = generator.standard_normal((rows, periods))
     return np.fft.irfft(np.fft.rfft(white, axis=1) * np.sqrt(density * frequency_hz / 2), n=periods, axis=1)
 
@@ -469,16 +484,27 @@ def _input(vin, periods):
     return np.broadcast_to(vin, (vin.shape[0], periods))
 
 
-def simulate(parameters, vin, periods, seed=1, terms="all"):
+def _row_terms(terms, row_terms, rows):
+    """For each term, a mask of the rows that carry it."""
+    if row_terms is None:
+        chosen = [term_set(terms)] * rows
+    else:
+        chosen = [term_set(entry) for entry in row_terms]
+        if len(chosen) != rows:
+            raise ValueError(f"row_terms names {len(chosen)} rows for {rows} rows of input")
+    return {name: np.array([name in entry for entry in chosen]) for name in TERMS}
+
+
+def simulate(parameters, vin, periods, seed=1, terms="all", row_terms=None):
     """Bits, x1 and x2 of each row from reset, period 0 first, as arrays of shape (rows, periods).
 
     vin is one row per input: a scalar or a sequence is one row, and a column of DC levels (rows, 1) holds
     each level for every period. x1 and x2 are the states at the start of each period, at the end of the
-    phase 2 before it.
+    phase 2 before it. row_terms, one entry a row, gives each row its own terms in place of terms.
     """
-    active = term_set(terms)
     vin = _input(vin, periods)
     rows = vin.shape[0]
+    on = _row_terms(terms, row_terms, rows)
     caps = parameters.capacitors
     clock = parameters.clock
     ota1, ota2 = parameters.ota1, parameters.ota2
@@ -488,45 +514,39 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
     signal = np.ascontiguousarray(vin.T)
 
     # Set the reference levels over the input
-    if "vref" in active:
-        vref_one = _through(reference.vin_v, reference.vref_one_v, signal)
-        vref_phase1 = _through(reference.vin_v, reference.vref_phase1_v, signal)
-    else:
-        vref_one = np.full(shape, VREF)
-        vref_phase1 = np.full(shape, VREF)
+    vref_one = np.where(on["vref"], _through(reference.vin_v, reference.vref_one_v, signal), VREF)
+    vref_phase1 = np.where(on["vref"], _through(reference.vin_v, reference.vref_phase1_v, signal), VREF)
+
     # vcm ends phase 2 at a level set by that period's own bit, and phase 1 at one set by the bit before
-    if "vcm" in active:
-        vcm2_after_zero = _through(reference.vin_v, reference.vcm_zero_v, signal)
-        vcm2_change = _through(reference.vin_v, reference.vcm_one_v, signal) - vcm2_after_zero
-        vcm1_after_zero = _through(reference.vin_v, reference.vcm_phase1_zero_v, signal)
-        vcm1_change = _through(reference.vin_v, reference.vcm_phase1_one_v, signal) - vcm1_after_zero
-    else:
-        vcm2_after_zero = np.full(shape, VCM)
-        vcm2_change = np.zeros(shape)
-        vcm1_after_zero = np.full(shape, VCM)
-        vcm1_change = np.zeros(shape)
+    vcm2_after_zero = np.where(on["vcm"], _through(reference.vin_v, reference.vcm_zero_v, signal), VCM)
+    vcm2_change = np.where(on["vcm"], _through(reference.vin_v, reference.vcm_one_v, signal), VCM) - vcm2_after_zero
+    vcm1_after_zero = np.where(on["vcm"], _through(reference.vin_v, reference.vcm_phase1_zero_v, signal), VCM)
+    vcm1_change = (np.where(on["vcm"], _through(reference.vin_v, reference.vcm_phase1_one_v, signal), VCM)
+                   - vcm1_after_zero)
 
     # Draw the noise at each integrator's input
     input1 = signal.copy()
     noise2 = np.zeros(shape)
-    if "ktc_noise" in active:
+    if on["ktc_noise"].any():
         kt = BOLTZMANN * (parameters.temperature_c + 273.15)
-        input1 += math.sqrt(kt / caps.c1) * generators[0].standard_normal((2,) + shape).sum(axis=0)
-        noise2 += math.sqrt(kt / caps.c3) * generators[1].standard_normal((2,) + shape).sum(axis=0)
-    if "ota_noise" in active:
-        input1 += ota_noise(ota1, clock.frequency_hz, rows, periods, generators[2]).T
-        noise2 += ota_noise(ota2, clock.frequency_hz, rows, periods, generators[3]).T
+        input1 += on["ktc_noise"] * math.sqrt(kt / caps.c1) * generators[0].standard_normal((2,) + shape).sum(axis=0)
+        noise2 += on["ktc_noise"] * math.sqrt(kt / caps.c3) * generators[1].standard_normal((2,) + shape).sum(axis=0)
+    if on["ota_noise"].any():
+        input1 += on["ota_noise"] * ota_noise(ota1, clock.frequency_hz, rows, periods, generators[2]).T
+        noise2 += on["ota_noise"] * ota_noise(ota2, clock.frequency_hz, rows, periods, generators[3]).T
 
-    offset1 = parameters.integrator1_offset_v if "integrator1_offset" in active else 0.0
-    comparator_offset = parameters.comparator_offset_v if "comparator_offset" in active else 0.0
-    settling = "settling" in active
-    tables = [_gain_error_table(ota) if "ota_gain" in active else None for ota in (ota1, ota2)]
+    offset1 = on["integrator1_offset"] * parameters.integrator1_offset_v
+    comparator_offset = on["comparator_offset"] * parameters.comparator_offset_v
+    settling = on["settling"].any()
+    settles = on["settling"]
+    gains = on["ota_gain"]
+    tables = [_gain_error_table(ota) if gains.any() else None for ota in (ota1, ota2)]
 
     def e1(x):
-        return 0.0 if tables[0] is None else np.interp(x, *tables[0])
+        return 0.0 if tables[0] is None else gains * np.interp(x, *tables[0])
 
     def e2(x):
-        return 0.0 if tables[1] is None else np.interp(x, *tables[1])
+        return 0.0 if tables[1] is None else gains * np.interp(x, *tables[1])
 
     # Gather the charge that does not depend on the loop's state
     c1, c2, c3, c4, c5 = caps.c1, caps.c2, caps.c3, caps.c4, caps.c5
@@ -557,7 +577,8 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
         vcm2 = vcm2_after_zero[n] + q * vcm2_change[n]
         x1s = x1 + (vcm1 - vcm2_before)
         if settling:
-            x1s -= settling_error((x1 - vcm1) * phase1_share, ota1.slew_v_per_s, ota1.tau_phase1_s, clock.phase1_s)
+            x1s -= settles * settling_error((x1 - vcm1) * phase1_share, ota1.slew_v_per_s, ota1.tau_phase1_s,
+                                            clock.phase1_s)
 
         # Integrate the first stage
         # C2 x1[n+1] = C2 x1[n] + C1 (vin[n] - vdac[n]) + C1 (vg1[n+1] - vcm1[n]) + (C2 + Cvg1)(vg1[n+1] - vg1[n]),
@@ -570,7 +591,7 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
         for _ in range(GAIN_PASSES if tables[0] is not None else 0):
             x1_next = known1 + (c1 + c2 + cvg1) / c2 * (vcm2 + offset1 - e1(x1_next))
         if settling:
-            x1_next -= settling_error(x1_next - x1, ota1.slew_v_per_s, ota1.tau_phase2_s, clock.phase2_s)
+            x1_next -= settles * settling_error(x1_next - x1, ota1.slew_v_per_s, ota1.tau_phase2_s, clock.phase2_s)
 
         # Integrate the second stage
         # C5 x2[n+1] = C5 x2[n] + C3 (x1s[n] - vcm1[n]) + C3 (vg2[n+1] - vcm2[n]) + C4 (vg2[n+1] - vcm1[n])
@@ -581,7 +602,7 @@ def simulate(parameters, vin, periods, seed=1, terms="all"):
         for _ in range(GAIN_PASSES if tables[1] is not None else 0):
             x2_next = known2 + (c3 + c4 + c5 + cvg2) / c5 * (vcm2 - e2(x2_next))
         if settling:
-            x2_next -= settling_error(x2_next - x2, ota2.slew_v_per_s, ota2.tau_phase2_s, clock.phase2_s)
+            x2_next -= settles * settling_error(x2_next - x2, ota2.slew_v_per_s, ota2.tau_phase2_s, clock.phase2_s)
 
         # Decide the next bit in the gap after phase 2
         q_before = q
@@ -624,10 +645,15 @@ def tone_input(parameters, amplitudes_dbfs, periods=TONE_PERIODS, startup=TONE_S
     return vin, tone_bin * frequency_hz / periods
 
 
-def sndr(parameters, amplitudes_dbfs, seed=1, terms="all", periods=TONE_PERIODS, startup=TONE_STARTUP):
-    """Tone spectrum of the bitstream at each amplitude in dBFS, with the start-up dropped."""
+def sndr(parameters, amplitudes_dbfs, seed=1, terms="all", periods=TONE_PERIODS, startup=TONE_STARTUP,
+         row_terms=None):
+    """Tone spectrum of the bitstream at each amplitude in dBFS, with the start-up dropped.
+
+    row_terms, one entry an amplitude, gives each its own terms; rows with equal amplitudes then see
+    independent noise.
+    """
     vin, tone_hz = tone_input(parameters, amplitudes_dbfs, periods, startup)
-    bits = simulate(parameters, vin, startup + periods, seed, terms)[0]
+    bits = simulate(parameters, vin, startup + periods, seed, terms, row_terms)[0]
     return [spectrum.analyse_tone(row[startup:], parameters.clock.frequency_hz, tone_hz, BAND_HZ) for row in bits]
 
 
@@ -683,9 +709,25 @@ class ToneSweep:
 
 def sndr_peak(parameters, seed=1, terms="all"):
     """SNDR from -10 to -1 dBFS in 1 dB steps, and the same sweep with every term off."""
-    tones = sndr(parameters, SWEEP_DBFS, seed, terms)
-    ideal_tones = sndr(parameters, SWEEP_DBFS, seed, "none")
-    return ToneSweep(amplitudes_dbfs=SWEEP_DBFS, tones=tuple(tones), ideal_tones=tuple(ideal_tones))
+    count = len(SWEEP_DBFS)
+    both = sndr(parameters, SWEEP_DBFS * 2, seed, row_terms=[terms] * count + ["none"] * count)
+    return ToneSweep(amplitudes_dbfs=SWEEP_DBFS, tones=tuple(both[:count]), ideal_tones=tuple(both[count:]))
+
+
+def term_costs(parameters, amplitude_dbfs, seed=1, realizations=4):
+    """SNDR at one amplitude with every term on and with each term off in turn, each the mean over several
+    noise realizations, and the standard error of each mean.
+    """
+    configurations = [None, *TERMS]
+    row_terms = []
+    for term in configurations:
+        row_terms += [set(TERMS) - {term}] * realizations
+    tones = sndr(parameters, [amplitude_dbfs] * len(row_terms), seed, row_terms=row_terms)
+    values = np.array([tone.sndr_db for tone in tones]).reshape(len(configurations), realizations)
+    means = values.mean(axis=1)
+    errors = values.std(axis=1, ddof=1) / math.sqrt(realizations)
+    return {"all": (float(means[0]), float(errors[0])),
+            **{term: (float(mean), float(error)) for term, mean, error in zip(TERMS, means[1:], errors[1:])}}
 
 
 # Usable input range
