@@ -8,14 +8,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUT = "build/crossings"
 CONFIG = "benches/crossings.toml"
-BENCHES = ["ota_loop", "refgen_loop", "startup", "refgen", "kickback", "integrator1"]
+BENCHES = ["ota_loop", "refgen_loop", "startup", "refgen", "kickback", "model"]
 CORNERS = ["ff_hot_low", "ss_hot_high", "tt_cold", "tt_hot", "ff_hot_wcs", "ss_cold_bcs"]
 NOTE = ROOT / "doc" / "corner_crossings.md"
 # Rows that signoff judges on the nominal run only; their mismatch samples are recorded beside the table
 NOMINAL_ROWS = [("ota_loop", "ota1_pm_deg"), ("ota_loop", "ota2_pm_deg"), ("ota_loop", "ota1_gain_db"),
                 ("ota_loop", "ota2_gain_db"), ("refgen_loop", "refbuf_pm_deg"), ("refgen_loop", "vcmbuf_pm_deg"),
                 ("startup", "t90_us"), ("startup", "settled_error_pct"), ("kickback", "ratio"),
-                ("kickback", "decision_lowkick_ns"), ("integrator1", "integrator1_offset_mv")]
+                ("kickback", "decision_lowkick_ns"), ("model", "integrator1_offset_mv")]
 MISMATCH = re.compile(r"^(\w+) (\w+) mismatch: (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
 RANGE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
