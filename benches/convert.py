@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gazdel import bitstream, clocking  # noqa: E402
+from gazdel import bitstream, clocking, model, parameters  # noqa: E402
 from gazdel.clocking import PERIOD, run_ngspice  # noqa: E402
 
 RAMP = 10e-6
@@ -20,6 +20,7 @@ INPUT = 0.5
 SETTLE_PERIODS = 32
 COUNT_PERIODS = 256
 MAXIMUM_STEP = 200e-9
+SEED = 1
 COLUMNS = ["time", "v(bitout)", "vsupply#branch", "v(xgazdel.x1)", "v(xgazdel.x2)"]
 
 
@@ -76,6 +77,7 @@ def main():
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder, supply = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+        temperature, corner = float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", "corner")
         level = float(os.environ.get("SIGNOFF_VIN", INPUT))
         if not 0 <= level <= 0.8:
             raise ValueError(f"vin = {level} V lies outside the input range")
@@ -130,6 +132,20 @@ def main():
         print(f"{key}_min = {low:.4f}")
         print(f"{key}_max = {high:.4f}")
     print(f"cpu_s = {edge_cpu + run_cpu:.1f}")
+
+    # Run the model on this corner's block runs, with the same input, reset and periods
+    print(f"convert: the model's parameters at vin = {level:.4g} V from block runs", flush=True)
+    try:
+        values, _, block_cpu = parameters.measure(header, netlist, folder / "model", supply, temperature, corner,
+                                                  [level])
+        model_density = model.ones_density(model.load_parameters(values), level, SETTLE_PERIODS, COUNT_PERIODS,
+                                           seed=SEED)
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"convert: {error}")
+        return 1
+    print(f"model_density = {model_density:.6f}")
+    print(f"density_error = {abs(model_density - density):.6f}")
+    print(f"cpu_model_s = {sum(block_cpu.values()):.1f}")
     return 0
 
 

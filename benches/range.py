@@ -15,7 +15,8 @@ NOTE = ROOT / "doc" / "input_range.md"
 COMMAND = ["signoff", "sim", "signoff/gazdel.toml", "convert", "--corner", ",".join(CORNERS),
            "--at", "vin=" + ",".join(f"{level:g}" for level in INPUTS), "-j", "2", "--out", OUT]
 FIGURES = ["ones_density", "x1_phase1_min", "x1_phase1_max", "x1_phase2_min", "x1_phase2_max", "x2_phase1_min",
-           "x2_phase1_max", "x2_phase2_min", "x2_phase2_max", "x1_min", "x1_max", "x2_min", "x2_max", "cpu_s"]
+           "x2_phase1_max", "x2_phase2_min", "x2_phase2_max", "x1_min", "x1_max", "x2_min", "x2_max", "cpu_s",
+           "model_density", "density_error"]
 
 
 def read_run(folder):
@@ -50,9 +51,10 @@ def main():
             folder = ROOT / OUT / "spec" / "convert" / f"{corner}_vin_{level:g}"
             figures, failure = read_run(folder)
             if figures is None:
-                rows.append(f"| {corner} | {level:g} | {level / FULL_SCALE:.4f} | failed: {failure} | | | | | |")
+                rows.append(f"| {corner} | {level:g} | {level / FULL_SCALE:.4f} | failed: {failure} | | | | | | | |")
                 continue
             rows.append(f"| {corner} | {level:g} | {level / FULL_SCALE:.4f} | {figures['ones_density']:.4f} | "
+                        f"{figures['model_density']:.4f} | {figures['density_error']:.4f} | "
                         f"{span(figures, 'x1_phase1')} | {span(figures, 'x1_phase2')} | {span(figures, 'x1')} | "
                         f"{span(figures, 'x2_phase1')} | {span(figures, 'x2_phase2')} | {span(figures, 'x2')} |")
             exact.append(abs(figures["ones_density"] - level / FULL_SCALE) <= 1 / COUNTED)
@@ -66,12 +68,14 @@ def main():
         "800 mV. These transistor runs show how the modulator behaves at 50 and 750 mV. Each is the convert bench",
         "(power-up, 32 settling periods, 256 counted periods) with the input changed, on the schematics but for",
         "the reference core, which is the netlist extracted from its layout. The ones-density should equal",
-        "vin/0.8 V. x1 and x2 are given at the end of phase 1 and of phase 2 over the counted periods, and as",
-        "their peaks, which include the spikes at the start of each phase.",
+        "vin/0.8 V. The model's density comes from the same run: the convert bench runs the model on its own",
+        "block simulations at that corner and input, from reset over the same 32 + 256 periods. x1 and x2 are given",
+        "at the end of phase 1 and of phase 2 over the counted periods, and as their peaks, which include the spikes",
+        "at the start of each phase.",
         "",
-        "| Corner | vin (V) | vin/0.8 V | Ones-density | x1 end of phase 1 (V) | x1 end of phase 2 (V) | x1 peaks (V) "
-        "| x2 end of phase 1 (V) | x2 end of phase 2 (V) | x2 peaks (V) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | vin (V) | vin/0.8 V | Ones-density | Model's density | Difference | x1 end of phase 1 (V) "
+        "| x1 end of phase 2 (V) | x1 peaks (V) | x2 end of phase 1 (V) | x2 end of phase 2 (V) | x2 peaks (V) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
         *rows,
         "",
         f"{sum(exact)} of {len(rows)} runs give a ones-density within one count of vin/0.8 V over the {COUNTED}",
@@ -79,8 +83,8 @@ def main():
         "the model finds that edge at every corner.",
         "",
         f"signoff sim exited with {done.returncode}. Its convert rows are written for the specification's",
-        "0.5 V input (ones-density 0.605 to 0.645), so they miss at these inputs by design, and model_agreement",
-        "is not measured while the model is not built; only the figures above are read from these runs.",
+        "0.5 V input (ones-density 0.605 to 0.645), so they miss at these inputs by design; only the figures",
+        "above are read from these runs.",
         "",
         "This note is written by benches/range.py (`make range`), from",
         f"`{' '.join(COMMAND)}`,",
