@@ -19,8 +19,8 @@ CLOCK_START = 0.5e-6
 RESET_PERIODS = 2
 BIT_DELAY = 60e-9
 BIT_EDGE = 5e-9
-# Count from loop period 4, once x1 is inside its range and vcm is past the pair of ones that every input starts
-# with, and count at least eight periods
+# Count from loop period 3 (the fourth after reset, counting from 0), once x1 is inside its range and vcm is past the
+# pair of ones that every input starts with, and count at least six periods
 FIRST_COUNTED = 3
 MINIMUM_COUNTED = 6
 MOVES_COLUMNS = ["time", "v(vref)", "v(vcm)", "v(p1)", "v(p2)", "v(d1)", "v(d0)"]
