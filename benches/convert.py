@@ -91,11 +91,20 @@ def main():
         # Place step breakpoints near every clock generator edge that no source marks
         markers, edge_cpu = clocking.clock_markers(header, netlist, folder, supply, CLOCK_START, run_length, "convert")
 
-        # Run the modulator
+        # Run the modulator, and once more with breakpoints 1 ns apart around each edge if the run stalls
         deck = folder / "convert.sp"
         deck.write_text(deck_text(header, netlist, level, reset_end, run_length, markers))
         print(f"convert: simulating {run_length * 1e6:.1f} us in {folder}", flush=True)
-        log, run_cpu = run_ngspice(deck, folder)
+        try:
+            log, run_cpu = run_ngspice(deck, folder)
+        except clocking.Stalled as stall:
+            print(f"convert: {stall}; running again with breakpoints 1 ns apart around each edge", flush=True)
+            markers, dense_cpu = clocking.clock_markers(header, netlist, folder, supply, CLOCK_START, run_length,
+                                                        "convert", clocking.DENSE_OFFSETS)
+            deck.with_name("convert_stalled.log").write_text(deck.with_suffix(".log").read_text())
+            deck.write_text(deck_text(header, netlist, level, reset_end, run_length, markers))
+            log, run_cpu = run_ngspice(deck, folder)
+            edge_cpu += stall.cpu + dense_cpu
     except (RuntimeError, ValueError) as error:
         print(f"convert: {error}")
         return 1

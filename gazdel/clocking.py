@@ -12,6 +12,8 @@ from gazdel import bitstream, edges
 PERIOD = 1 / 256e3
 EDGE_PERIODS = 3
 EDGE_OFFSETS = [-2e-9, 0, 2e-9]
+# Denser set for a run that stalled with the first: steps of at most 1 ns for 2 ns either side of each edge
+DENSE_OFFSETS = [-2e-9, -1e-9, 0, 1e-9, 2e-9]
 EDGE_SPACING = 1e-9
 ACTIVE_RATE = 10e6
 ACTIVE_GRID = 8e-9
@@ -87,7 +89,7 @@ def edge_deck(header, netlist, nodes):
     ]) + "\n", rise
 
 
-def edge_times(table, nodes, rise, supply, clock_start, stop):
+def edge_times(table, nodes, rise, supply, clock_start, stop, offsets=EDGE_OFFSETS):
     """Breakpoints near every crossing of a clock generator net, and on a grid wherever one of them moves."""
     columns = bitstream.read_columns(table, ["time"] + nodes)
     waves = [columns[node] for node in nodes]
@@ -99,12 +101,12 @@ def edge_times(table, nodes, rise, supply, clock_start, stop):
         raise ValueError(f"the clock generator made only {len(delays)} edges in a period")
     windows = edges.active_windows(columns["time"], waves, ACTIVE_RATE, rise, rise + PERIOD)
     steady = [time for time in edges.grid(windows, ACTIVE_GRID) if time < PERIOD]
-    times = np.union1d(edges.breakpoints(clock_start, PERIOD, delays, EDGE_OFFSETS, stop),
+    times = np.union1d(edges.breakpoints(clock_start, PERIOD, delays, offsets, stop),
                        edges.breakpoints(clock_start, PERIOD, steady, [0], stop))
     return delays, windows, times
 
 
-def clock_markers(header, netlist, folder, supply, clock_start, stop, bench):
+def clock_markers(header, netlist, folder, supply, clock_start, stop, bench, offsets=EDGE_OFFSETS):
     """Time the clock generator alone at this corner and return a breakpoint source for the run, with its CPU time.
 
     The charges on the generator's small nodes lie below ngspice's charge tolerance, so its truncation error check
@@ -118,7 +120,8 @@ def clock_markers(header, netlist, folder, supply, clock_start, stop, bench):
     deck.write_text(text)
     print(f"{bench}: timing the clock generator's edges", flush=True)
     _, cpu = run_ngspice(deck, folder)
-    delays, windows, times = edge_times((folder / "edges.txt").read_text(), nodes, rise, supply, clock_start, stop)
+    delays, windows, times = edge_times((folder / "edges.txt").read_text(), nodes, rise, supply, clock_start, stop,
+                                        offsets)
     print(f"{bench}: {len(delays)} edges, {sum(end - begin for begin, end in windows) * 1e9:.0f} ns of "
           f"switching a period, {len(times)} breakpoints")
     return edges.marker_source(times), cpu
