@@ -1,0 +1,70 @@
+# CI time on two cores
+
+CI may run on a machine with two cores and a 120-minute limit. `.ci/run` prints its total CPU time (user and system
+of itself and every process it waited for) beside its wall time, and the budget is 9,000 CPU seconds, about 75
+minutes on two cores. The `.ci/run` of commit 97450c1 used 11,600 CPU seconds on eight cores, and the same tree pinned
+to two cores took 5314 s (the design review, R8), before the model added its runs. Each lever below was measured at
+one corner before and after, with `signoff sim signoff/gazdel.toml BENCH --corner tt` in its own run folder on
+2026-12-24, outside CI.
+
+## Merged fingers in the extracted cores
+
+The extracted reference core listed every finger as its own device: 135 MOS instances in refcore against 41 in its
+schematic. make now builds build/merged/refcore.spice and build/merged/refcore_plain.spice from signoff's
+extraction with gazdel/fingers.py, which merges the parallel fingers of each device into one instance with the summed
+width, the finger count as ng, and areas and perimeters summed (never m=, whose copies share one mismatch draw at a
+single finger's sigma). They are the cells' extracted netlists in signoff/gazdel.toml, 47 and 48 instances.
+
+| Bench at tt | Before (every finger) | After (merged) |
+|---|---|---|
+| convert, CPU s | 1178.5 | 765.4 |
+| convert, ones-density and power | 0.625, 6.0741 uW | 0.625, 6.0740 uW |
+| refgen, 12 samples, CPU s | 957 | 835 |
+| refgen, worst vref error, vcm error, vcm residue | 0.793%, 0.791%, 0.0683 mV | 0.370%, 1.033%, 0.0651 mV |
+| kickback ratio, threshold of the plain and low-kickback comparators | 0.239, 0.678 and 0.678 mV | 0.257, 0.092 and 0.727 mV |
+
+The two convert runs ran side by side. The refgen samples differ by their mismatch draws, since a merged device draws
+once for its whole area where each finger drew for its own, with the same sigma for the device; the worst figures
+stay inside their rows (1% and 2%). The plain comparator's threshold moved because the kit's PSP model gives an ng=4
+device about 30% less gate-drain overlap capacitance than four single fingers (the note on merged fingers in
+doc/failures).
+
+## The first integrator's offset inside the model bench
+
+The integrator1 bench ran 32 periods for one figure, 309 CPU s at tt. The model bench now measures the offset with
+the same definition over four periods after one settling period, from an operating point (gazdel/blocks.py,
+integrator1_offset), and the integrator1 bench is gone; its row integrator1_offset takes the model bench's figure.
+
+| Corner | integrator1 bench, 32 periods (mV) | model bench, 4 periods (mV) |
+|---|---|---|
+| tt | +0.185 | +0.188 |
+| ss_cold | +0.2764 | +0.2766 |
+| ss_hot | +0.141 | +0.136 |
+| ff_hot | -0.228 | -0.2256 |
+
+The short run took 36 to 41 CPU s a corner.
+
+## The refgen bench's length
+
+The refgen bench ran 14 periods in each of its 12 samples; it now runs 11, keeping its eight-period mean window
+after three periods of settling. At tt, with merged fingers, 12 samples took 533.7 CPU s against 834.5; the worst
+vref error was 0.3708% against 0.3700%, the worst vcm error 1.014% against 1.033%, the worst vcm residue 0.0651 mV in
+both, and no sample's vcm error moved by more than 0.02 percentage points.
+
+## The model's and convert's parameter runs
+
+The model bench and convert's model run their blocks as DC sweeps, .noise runs and short transients, never a second
+long run: at tt the model bench took 291 CPU s (the reference core's runs at three inputs 185 s of it, the
+comparator's staircase 24 s, the first integrator's offset 35 s, the Python loop 19 s) and convert's parameter runs
+and model took 131 CPU s beside its 1049 s transistor run, in runs with five others beside them.
+
+## Parallel runs
+
+The same convert deck at tt took 765.4 CPU s with one other run beside it and 1048.6 s with five others (166,669
+time points in both), and 941.5 s in a whole `make test` run of 2026-12-24 at eight parallel jobs; a refgen sample
+took 44.5 CPU s on average beside one other run and 55.7 s in that `make test` run. So the same runs cost about a
+quarter more CPU time when eight share this machine. That `make test` run used 8,590 CPU s in 1526 s, with convert
+stalled at ff_hot (below) and the fault's model runs cut short by two errors, so a whole run at eight jobs would have
+gone past the budget. CI may have two cores, so the Makefile now runs the modulator's configuration two runs at a time
+(`signoff run -j 2`) whatever the machine has: the runs and their figures are the same, and the CPU time is what a
+two-core machine would spend. On eight cores the whole run then takes longer in wall time.
