@@ -86,12 +86,13 @@ Three more targets record figures outside CI:
 | Command | What it does |
 |---|---|
 | `make pictures` | redraws doc/refcore.png and doc/refcore_plain.png from the layout |
-| `make range` | runs the modulator at 50 and 750 mV at tt and ss_hot and writes the note on the input range (doc/input_range.md) |
-| `make crossings` | runs each block's shortest bench at six corners that cross the four sign-off corners and writes the note on corner crossings (doc/corner_crossings.md) |
+| `make range` | runs the modulator at 50 and 750 mV at tt and ss_hot, with the model's density for the same input beside each, and writes the note on the input range (doc/input_range.md) |
+| `make crossings` | runs each block's shortest bench at six corners that cross the four sign-off corners and writes the note on corner crossings (doc/corner_crossings.md; written when it still ran the integrator1 bench, and not rerun since it runs the model bench, as signoff/pending says) |
 
 `.ci/run` installs what the flow uses (make, patch, rsync and git from Debian, pytest and NumPy from PyPI), runs
-`make test` with an empty HOME, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL from either
-configuration.
+`make test` with an empty HOME, prints signoff/pending, and prints its total CPU time (user and system of itself and
+every process it waited for) beside its wall time. It fails on SIGNOFF FAIL from either configuration. CI may run on a
+machine with two cores and a 120-minute limit, so the run is budgeted at 9,000 CPU seconds (the note on CI time).
 
 The project needs these tools on PATH: ngspice 45, xschem, Magic, KLayout, and `signoff`, the sign-off command that
 judges every bench and every drawn cell against the specification's limits. Only a run whose last line reads SIGNOFF
@@ -144,6 +145,19 @@ whole decision, its drains move by only tens of millivolts, and the charge that 
 of the plain latch's on the drawn cells. Both comparators drive the same pair of buffer inverters into the same SR latch, so the
 comparison between them rests on the input stage alone.
 
+### The model
+
+gazdel/model.py is the loop as difference equations, one period a step. The first integrator's charge balance is
+C2 x1[n+1] = C2 x1[n] + C1 (vin[n] - vdac[n]) + C1 (vg1[n+1] - vcm1[n]) + (C2 + Cvg1)(vg1[n+1] - vg1[n]), and the
+second's is written the same way with C3 sampling x1 and the two halves of C4 giving the mid-level. Each non-ideal term
+enters where it acts: kT/C noise on C1 and C3 from a seeded generator; the OTAs' measured DC gain as a function of
+their output, through the virtual ground vg = vcm - (x - vcm)/A(x); slew, then linear settling in each phase; the OTAs'
+input-referred noise shaped to the density that .noise gives (an estimate, since ngspice has no periodic noise
+analysis); the comparator's threshold; the first integrator's offset; and vref and vcm at the end of each phase after
+each bit, as quadratics through the three inputs that the model bench measures. Every value comes from a block run
+at the corner or from the netlist's capacitors. The model bench (benches/model.py) makes those runs, and convert
+makes its own for its agreement row; no bench reads another's results.
+
 ## Layout
 
 ![refcore](doc/refcore.png)
@@ -182,29 +196,29 @@ drawn core alone: DRC, LVS, area and wiring capacitance, and its reference level
 
 | Bench | Configuration | What it runs |
 |---|---|---|
-| convert | gazdel | the whole modulator at vin = 0.5 V through 10 kOhm from a dead chip: vdd ramps from 0 V in 10 us, the 256 kHz clock starts at 11 us, rst is released at the first phase-1 instant 40 us after vdd passes 1.08 V, then 32 + 256 periods |
+| convert | gazdel | the whole modulator at vin = 0.5 V through 10 kOhm from a dead chip: vdd ramps from 0 V in 10 us, the 256 kHz clock starts at 11 us, rst is released at the first phase-1 instant 40 us after vdd passes 1.08 V, then 32 + 256 periods; then the model's ones-density for the same input, reset and periods, from the shortest block runs that give its parameters, and the difference |
 | ota_loop | gazdel | each OTA in both of its phase networks with the real capacitors and switches, loop broken at the output by Tian's method |
 | refgen_loop | gazdel | the vref buffer and the vcm follower, each loop broken between its output and its feedback port |
 | refgen | gazdel | the extracted refcore under the switched-capacitor load of both integrators, clocked by the clock generator and driven through the DAC logic from the ideal loop's bits, 12 fixed-seed mismatch samples a corner; like convert, it places step breakpoints at the clock generator's own edges and runs at reltol 1e-3, and a sample that stalls runs once more at 1e-4 |
-| integrator1 | gazdel | the first integrator at vin = 0.4 V with the bit alternating, its offset from the drift of x1 over 32 periods with the vin, vref and vcm errors taken out |
+| model | gazdel | the Python model on this corner's block runs, made inside the bench through signoff's header and netlist: the clock generator's phase times, the capacitors from .ac, each OTA's DC gain from 0.25 to 0.85 V, its input-referred noise from .noise (an estimate) and its slew and settling in its own integrator network, the first integrator's offset from the drift of x1 over four periods at vin = 0.4 V with the bit alternating, the comparator's threshold from a staircase on the extracted core, and vref and vcm at the end of each phase after each bit at vin = 0.05, 0.5 and 0.75 V on the extracted core under the integrators' load, each with that input's ideal-loop bits; it prints every parameter, the peak SNDR over -10 to -1 dBFS of a coherent tone near 100 Hz in 2^16 samples, the SNDR at -3 dBFS, HD2 to HD5, the ideal loop's SQNR, each term's cost and the usable input range |
 | startup | gazdel | the bias cell with the loads that it has in the modulator, supply ramped from 0 V in 10 us, against the working state of the same instance |
 | kickback | gazdel | the extracted refcore and refcore_plain side by side, each threshold found by bisection after the opposite decision, then a decision 1 mV past it, with q loaded by the DAC logic |
 | refcore_dc | refcore | the extracted refcore with its comparator clocked and ib from a bench source, vref and vcm against their targets at tt |
 
 The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
 The measurement code (bitstream density, power and phase ranges, clock edge timing, threshold search) is in gazdel/
-with its tests in tests/. Two faults are planted as patches that the sign-off applies to a copy:
+with its tests in tests/, and the model in gazdel/model.py. Three faults are planted as patches that the sign-off applies to a copy:
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/bias_startup_off.patch | the bias start-up pull-down wired to the follower gate instead of the mirror gate | bias_startup row |
 | tests/faults/divider_ground_early.patch | the divider's ground strap drawn on the head of R15 instead of R16, so two segments hang from ground with an open end | LVS of refcore.toml |
+| tests/faults/ota_cascode_bias.patch | the OTA's cascode-bias triode device M6 drawn at L=10u instead of 20u, which halves its resistance and lowers both OTAs' gain | sndr_peak row (the model's peak SNDR falls below 70 dB at ff_hot) |
 
 Design failures met so far are kept as short notes in doc/failures/, and doc/design_review.rst keeps the review of the
 plan and of the first circuit with the test or run that covers each case.
 
 ## Not built yet
 
-The Python model and its rows, the sinc3 decimator with its bench, reset test and flow, the datasheet, and the model
-and logic faults are not built yet. Each stands as a row of signoff/pending with its reason, beside the design
-targets that are still missed.
+The sinc3 decimator with its bench, reset test and flow, the datasheet, and the logic fault are not built yet. Each
+stands as a row of signoff/pending with its reason, beside the design targets that are still missed.
