@@ -52,3 +52,22 @@ copies of the project, each changing only the breakpoints, 2026-12-24:
 Try H took 136,953 points at ff_hot, a fifth fewer than try B at ss_cold, but 538,277 Newton iterations, against
 542,088 at tt and 553,074 at ss_cold with try B (ff_hot with try B was not rerun), since each longer step needs more of
 them; and it stalled at two corners. The bench keeps try B.
+
+## A stall at ff_hot with merged fingers
+
+With the extracted cores' fingers merged (the note on CI time), a whole `make test` run of 2026-12-24 passed convert
+at tt, ss_cold and ss_hot but stopped at ff_hot at 233.67 us with "timestep too small", 14 ns after a clock edge:
+the node voltages saved up to the stall show the clock generator's lag2 falling and p2dn rising at the start of p2d's
+fall, which the last step took in 0.8 ns, a few tenths of a nanosecond ahead of where the generator alone puts that edge. Four more
+runs of ff_hot on copies of the project, each changing one setting (2026-12-24, outside CI):
+
+| Try | Setting | Result |
+|---|---|---|
+| I | maximum step 190 ns in place of 200 ns | stalled at 327.42 us, 14 ns after a clock edge |
+| J | itl4=100 | stalled at 233.67 us |
+| K | chgtol=1e-16 | ran through: ones-density 0.625, power 9.52 uW, 289,239 points, 1522 CPU s |
+| L | breakpoints at -2, -1, 0, 1 and 2 ns of each edge (8 ns grid kept), after the stall of the first run | ran through: ones-density 0.625, power 9.52 uW, 210,032 points; the stalled run and the rerun together 1235 CPU s |
+
+Try K would cost about half again at every corner. The bench now keeps try B's breakpoints and, only where a run
+stalls, runs once more with try L's, which keeps the truncation tolerances as they were and adds steps of at most
+1 ns around each edge. Only ff_hot has stalled with merged fingers so far.
