@@ -191,8 +191,11 @@ the same run of commit 0bc2d44.
 
 Two configurations are signed off. signoff/gazdel.toml is of kind models. It includes the specification's locked
 limits (signoff/gazdel.limits.toml, never edited), lists the leaf cells, and simulates the extracted netlists of
-refcore and refcore_plain wherever a bench instantiates them. signoff/refcore.toml is of kind analog and checks the
-drawn core alone: DRC, LVS, area and wiring capacitance, and its reference levels at tt.
+refcore and refcore_plain wherever a bench instantiates them. Those netlists are signoff's extraction with the
+parallel fingers of each device merged into one instance of the summed width, with the finger count as ng
+(gazdel/fingers.py, built by `make merged` into build/merged/; the note on CI time gives the figures before and
+after). signoff/refcore.toml is of kind analog and checks the drawn core alone: DRC, LVS, area and wiring
+capacitance, and its reference levels at tt. make runs the modulator's configuration two runs at a time.
 
 | Bench | Configuration | What it runs |
 |---|---|---|
