@@ -89,13 +89,10 @@ unit:
 
 # Run both configurations whole at the same time, and fail if either fails
 # The drawn core's checks take under a minute beside the modulator's benches; their report follows the modulator's.
-# The modulator's runs go two at a time, as on the two-core machines that CI may have, whatever this machine has:
-# eight at a time cost about a quarter more CPU time for the same runs (the note on CI time).
-SIGNOFF_JOBS = 2
 signoff: netlists layout merged
 	status=0; \
 	signoff run signoff/refcore.toml > build/refcore_signoff.log 2>&1 & drawn=$$!; \
-	signoff run -j $(SIGNOFF_JOBS) signoff/gazdel.toml || status=1; \
+	signoff run signoff/gazdel.toml || status=1; \
 	wait $$drawn || status=1; \
 	cat build/refcore_signoff.log; \
 	exit $$status

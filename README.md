@@ -195,7 +195,7 @@ refcore and refcore_plain wherever a bench instantiates them. Those netlists are
 parallel fingers of each device merged into one instance of the summed width, with the finger count as ng
 (gazdel/fingers.py, built by `make merged` into build/merged/; the note on CI time gives the figures before and
 after). signoff/refcore.toml is of kind analog and checks the drawn core alone: DRC, LVS, area and wiring
-capacitance, and its reference levels at tt. make runs the modulator's configuration two runs at a time.
+capacitance, and its reference levels at tt.
 
 | Bench | Configuration | What it runs |
 |---|---|---|

@@ -61,10 +61,10 @@ and model took 131 CPU s beside its 1049 s transistor run, in runs with five oth
 ## Parallel runs
 
 The same convert deck at tt took 765.4 CPU s with one other run beside it and 1048.6 s with five others (166,669
-time points in both), and 941.5 s in a whole `make test` run of 2026-12-24 at eight parallel jobs; a refgen sample
-took 44.5 CPU s on average beside one other run and 55.7 s in that `make test` run. So the same runs cost about a
-quarter more CPU time when eight share this machine. That `make test` run used 8,590 CPU s in 1526 s, with convert
-stalled at ff_hot (below) and the fault's model runs cut short by two errors, so a whole run at eight jobs would have
-gone past the budget. CI may have two cores, so the Makefile now runs the modulator's configuration two runs at a time
-(`signoff run -j 2`) whatever the machine has: the runs and their figures are the same, and the CPU time is what a
-two-core machine would spend. On eight cores the whole run then takes longer in wall time.
+time points in both), and 941.5 s in a whole `make test` run of 2026-12-24 at eight parallel jobs, which used 8,590
+CPU s in 1526 s with convert stalled at ff_hot (the note on the convert time step) and the fault's model runs cut short
+by two errors. A `.ci/run` of commit 2a42856 with the modulator's configuration held to two runs at a time
+(`signoff run -j 2`), stopped by hand after 45 minutes, gave convert 1035.6, 1111.0 and 998.8 CPU s at tt, ss_cold and
+ss_hot, with two to three other runs on the machine beside it: no less than at eight jobs. Holding the runs to two at a
+time did not lower their CPU time here and doubled the wall time, so the Makefile runs signoff with its own default
+again. The CPU time of one run varies by about a tenth between such runs.
