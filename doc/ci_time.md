@@ -68,3 +68,11 @@ by two errors. A `.ci/run` of commit 2a42856 with the modulator's configuration 
 ss_hot, with two to three other runs on the machine beside it: no less than at eight jobs. Holding the runs to two at a
 time did not lower their CPU time here and doubled the wall time, so the Makefile runs signoff with its own default
 again. The CPU time of one run varies by about a tenth between such runs.
+
+## A longer maximum step in the reference core's runs (tried, not taken)
+
+The refgen bench, the model's reference-core runs and its first-integrator offset run all step at most 20 ns. With
+200 ns, as convert uses, 12 refgen samples at tt (signoff sim on 2026-12-24, beside one other run) took 42.5 to 51.6
+CPU s a sample, about a tenth less, but the worst vcm residue came out at 0.217 mV against 0.065 mV and the worst vref
+move per pC at 0.68 against 0.035 mV/pC, while the level errors stayed within 0.005 percentage points. The model bench
+at tt gave a peak SNDR of 71.80 against 72.10 dB. The residues need the short step, so it stays at 20 ns.
