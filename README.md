@@ -27,50 +27,78 @@ decision does not disturb the 550 mV node that both integrators use as virtual g
 ## Results
 
 All figures below come from one run of `.ci/run` (`signoff run` whole on both configurations) on a fresh clone of
-commit 0bc2d44 on 2026-12-24, except where a row names another run. The circuits and benches here are the same as in
-that commit. In the Source column, "extracted core" means that the bench simulates refcore (and refcore_plain) as the
-netlist extracted from its layout, and "schematic" that every cell in the bench is a schematic. The other cells
-(OTAs, switches, bias, clock generator, DAC logic) are schematics in every bench. The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's log. The
-full list of open rows is signoff/pending, which CI prints.
+commit 091600e on 2026-12-24, except where a row names another run. The circuits, benches and model here are the
+same as in that commit. In the Source column, "extracted core" means that the bench simulates refcore (and
+refcore_plain) as the netlist extracted from its layout, with each device's fingers merged, "schematic" that every
+cell in the bench is a schematic, and "model" that the figure comes from the Python model on that bench's own block
+runs at the corner. The other cells (OTAs, switches, bias, clock generator, DAC logic) are schematics in every bench.
+The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's log. The full list
+of open rows is signoff/pending, which CI prints.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | Ones-density, 0.5 V DC | 0.605 to 0.645 | 0.6250 | 0.6250 | 0.6250 | 0.6250 | convert | extracted core |
-| Supply power (uW) | 8 at tt | 6.07 | 4.44 | 5.33 | 9.53 | convert | extracted core |
-| x1 at the end of each phase (V) | none | 0.542 to 0.677 | 0.534 to 0.669 | 0.540 to 0.675 | 0.549 to 0.685 | convert | extracted core |
-| x1 peaks (V) | none | 0.289 to 0.799 | 0.282 to 0.775 | 0.296 to 0.783 | 0.306 to 0.818 | convert | extracted core |
-| x2 at the end of each phase (V) | none | 0.519 to 0.591 | 0.519 to 0.592 | 0.520 to 0.593 | 0.516 to 0.591 | convert | extracted core |
-| x2 peaks (V) | none | 0.474 to 0.614 | 0.474 to 0.617 | 0.475 to 0.616 | 0.472 to 0.610 | convert | extracted core |
+| Model's ones-density, same input, reset and periods | none | 0.6211 | 0.6211 | 0.6211 | 0.6250 | convert | model |
+| Density error, model against transistors | 0.01 | 0.0039 | 0.0039 | 0.0039 | 0.0000 | convert | model, extracted core |
+| Supply power (uW) | 8 at tt | 6.07 | 4.44 | 5.33 | 9.52 | convert | extracted core |
+| x1 at the end of each phase (V) | none | 0.542 to 0.677 | 0.533 to 0.677 | 0.535 to 0.675 | 0.549 to 0.684 | convert | extracted core |
+| x1 peaks (V) | none | 0.289 to 0.799 | 0.281 to 0.783 | 0.291 to 0.783 | 0.306 to 0.818 | convert | extracted core |
+| x2 at the end of each phase (V) | none | 0.520 to 0.592 | 0.518 to 0.592 | 0.518 to 0.593 | 0.517 to 0.591 | convert | extracted core |
+| x2 peaks (V) | none | 0.474 to 0.614 | 0.474 to 0.617 | 0.475 to 0.617 | 0.472 to 0.610 | convert | extracted core |
+| Peak SNDR in 1 kHz, -10 to -1 dBFS (dB) | 70 (stretch 80) | 72.10 | 72.89 | 71.02 | 70.47 | model | model, extracted core |
+| SNDR at -3 dBFS (dB) | none | 70.36 | 71.49 | 68.91 | 68.71 | model | model, extracted core |
+| HD2 and HD3 at the peak (dBc) | none | -89.3, -83.9 | -93.0, -81.8 | -84.4, -86.0 | -81.6, -83.7 | model | model, extracted core |
+| HD2 and HD3 at -3 dBFS (dBc) | none | -85.8, -88.7 | -89.0, -88.4 | -82.8, -87.6 | -81.8, -87.0 | model | model, extracted core |
+| Ideal loop's peak SQNR, every term off (dB) | none | 83.72 | 83.82 | 83.93 | 85.27 | model | model |
+| Usable DC input range (mV) | none | 15 to 785 | 15 to 785 | 15 to 790 | 25 to 785 | model | model, extracted core |
+| OTA1 DC gain at 0.55 V (dB) | none | 60.6 | 63.1 | 57.8 | 57.0 | model | schematic |
+| OTA1 gain drop from 0.35 to 0.75 V (dB) | none | 1.20 | 1.61 | 2.21 | 3.29 | model | schematic |
+| OTA1 input noise 1 Hz to 1 kHz, estimate (uV rms) | none | 61.6 | 53.4 | 74.5 | 72.9 | model | schematic |
+| Comparator threshold against vcm (mV) | none | 0.794 | 0.639 | 1.260 | 1.143 | model | extracted core |
+| vref one-level shift at 0.05, 0.5, 0.75 V (uV) | none | 3.2, 3.5, 2.1 | 2.5, -0.4, 1.4 | -36.8, -14.9, -5.2 | -50.9, 8.3, 5.1 | model | extracted core |
+| Worst vcm residue after a zero at 0.05 V (mV) | none | 0.083 | 0.064 | 0.283 | 0.159 | model | extracted core |
+| First integrator offset, nominal (mV) | 1 (own row) | +0.188 | +0.277 | +0.136 | -0.226 | model | schematic |
 | OTA1 phase margin (deg) | 55 | 69.7 | 73.1 | 72.4 | 66.7 | ota_loop | schematic |
 | OTA2 phase margin (deg) | 55 | 70.2 | 71.6 | 70.7 | 64.9 | ota_loop | schematic |
 | OTA1 loop gain at 100 Hz (dB) | 50 (own row) | 60.5 | 63.1 | 57.5 | 56.3 | ota_loop | schematic |
 | OTA2 loop gain at 100 Hz (dB) | 45 (own row) | 57.7 | 62.6 | 54.2 | 50.9 | ota_loop | schematic |
-| First integrator offset, nominal (mV) | 1 (own row) | +0.18 | +0.28 | +0.14 | -0.23 | integrator1 | schematic |
 | Reference buffer phase margin (deg) | 55 | 70.1 | 74.1 | 82.3 | 65.0 | refgen_loop | schematic |
 | vcm follower phase margin (deg) | 55 | 63.1 | 65.1 | 71.4 | 64.5 | refgen_loop | schematic |
-| vref error, worst of 12 samples (%) | 1 | 0.79 | 0.83 | 0.82 | 0.64 | refgen | extracted core |
-| vcm error, worst of 12 samples (%) | 2 | 0.79 | 0.77 | 0.91 | 0.75 | refgen | extracted core |
-| vcm residue, worst of 12 samples (mV) | 0.2 (own row) | 0.068 | 0.090 | 0.186 | 0.151 | refgen | extracted core |
-| vref move per pC, worst of 12 samples (mV/pC) | 0.5, a design target | 0.034 | 0.112 | 0.311 | 1.86 | refgen | extracted core |
+| vref error, worst of 12 samples (%) | 1 | 0.37 | 0.40 | 0.43 | 0.42 | refgen | extracted core |
+| vcm error, worst of 12 samples (%) | 2 | 1.01 | 0.97 | 1.16 | 1.00 | refgen | extracted core |
+| vcm residue at 0.5 V, worst of 12 samples (mV) | 0.2 (own row) | 0.065 | 0.089 | 0.197 | 0.152 | refgen | extracted core |
+| vref move per pC at 0.5 V, worst of 12 samples (mV/pC) | none | 0.035 | 0.092 | 0.303 | 1.778 | refgen | extracted core |
 | Bias t90 after a 10 us ramp (us) | 20 | 5.33 | 7.61 | 5.54 | 3.35 | startup | schematic |
-| Bias current settled against its working state (%) | 10 (own row) | below 0.0001 | below 0.0001 | below 0.0001 | below 0.0001 | startup | schematic |
-| Kickback ratio, low-kickback over plain | 0.5 | 0.239 | 0.228 | 0.209 | 0.249 | kickback | extracted core |
-| Kick on vcm, low-kickback and plain (mV) | none | 0.047, 0.199 | 0.029, 0.129 | 0.036, 0.174 | 0.074, 0.297 | kickback | extracted core |
+| Kickback ratio, low-kickback over plain | 0.5 | 0.257 | 0.248 | 0.229 | 0.263 | kickback | extracted core |
+| Kick on vcm, low-kickback and plain (mV) | none | 0.044, 0.171 | 0.027, 0.107 | 0.034, 0.150 | 0.069, 0.263 | kickback | extracted core |
 | Comparator decision after the opposite one (ns) | 20 (own row) | 1.19 | 3.14 | 2.11 | 0.79 | kickback | extracted core |
-| CPU time of the convert bench (s) | 480, a design target | 1308 | 1397 | 1459 | 1295 | convert | extracted core |
-| CPU time of the refgen bench, 12 samples (s) | none | 1031 | 1138 | 1141 | 1030 | refgen | extracted core |
+| CPU time of convert, transistor run and model runs (s) | 480, a design target, for the transistor run | 935 + 134 | 1001 + 137 | 1030 + 132 | 1230 + 131 | convert | extracted core |
+| CPU time of the model bench (s) | none | 247 | 246 | 248 | 247 | model |  |
+| CPU time of the refgen bench, 12 samples (s) | none | 711 | 709 | 695 | 609 | refgen | extracted core |
 
-Power has its limit at tt only. The other corners are printed for the record. The drawn core alone, in
-signoff/refcore.toml at tt, gives a vref error of 0.037% and a vcm error of 0.094% with ib from a bench source.
-The convert bench misses its CPU target (convert_cpu on the pending list). The whole CI run took 1662 s on the eight
-cores of this machine, once the refgen bench took the convert bench's step control (the note in doc/failures on the
-refgen bench's step control); one refgen sample of 48, at ss_cold, stalled at reltol 1e-3 and ran again at 1e-4. The vref move per pC misses its design
-target at ff_hot (vref_residue), and with mismatch the first integrator's offset is several millivolts
-(integrator1_offset_mismatch).
+Power has its limit at tt only; the other corners are printed for the record. The model's figures rest on estimates
+where they say so: the OTA noise comes from .noise, since ngspice has no periodic noise analysis. The model bench
+also prints what each term costs the peak SNDR, as the mean of four noise realizations with the term off against all
+on: OTA noise costs 5.8 to 8.4 dB, and every other term less than 0.5 dB at every corner (a negative cost is a
+difference within the spread of 0.16 to 0.42 dB). So the OTAs' gain curves, their slew and settling, and vref's
+one-level shift across the input range (its change across the range is 1.4, 3.0, 31.6 and 59.1 uV at tt, ss_cold,
+ss_hot and ff_hot) are no longer design targets on the pending list. The peak SNDR holds its 70 dB at every corner,
+with 0.47 dB to spare at ff_hot; the 80 dB stretch row is printed as unmet. At ff_hot convert stalled once at 233.67
+us and ran again with denser breakpoints (the note on the convert time step); two of 48 refgen samples stalled at
+reltol 1e-3 and ran again at 1e-4. The drawn core alone, in signoff/refcore.toml at tt, gives a vref error of 0.037%
+and a vcm error of 0.094% with ib from a bench source. The run used 10,132 CPU s in 1690 s on eight cores, over its
+budget of 9,000 (ci_cpu on the pending list, and the note on CI time).
+
+Still open and printed by CI with their figures: OTA1's in-band noise against the plan's budget (ota1_noise), the vcm
+residue at the low end of the input (vcm_residue_low_input), the spread of vref and vcm over mismatch against the
+plan's tighter targets (refgen_accuracy), the OTAs' currents against their budgets (ota_current), the first
+integrator's offset with mismatch (integrator1_offset_mismatch), convert's and CI's CPU time (convert_cpu, ci_cpu) and
+the corner-crossings note, which has not been rerun since make crossings took the model bench (crossings_note).
 
 Two notes record runs outside CI. The note on the input range (doc/input_range.md, `make range`) gives the exact
-ones-density at 50 and 750 mV at tt and ss_hot. The note on corner crossings (doc/corner_crossings.md,
-`make crossings`) gives each block's shortest bench at six corners between the four above, where every row holds.
+ones-density at 50 and 750 mV at tt and ss_hot, with the model's density equal to it in all four runs. The note on
+corner crossings (doc/corner_crossings.md, `make crossings`) gives each block's shortest bench at six corners between
+the four above, where every row holds.
 
 ## Getting started
 
@@ -180,7 +208,8 @@ The matching is drawn as follows:
   latch outputs.
 
 Every port is labelled on metal in the top cell. The figures below come from `signoff run signoff/refcore.toml` in
-the same run of commit 0bc2d44.
+the `.ci/run` of commit 0bc2d44 on 2026-12-24; the drawn core has not changed since, and the `.ci/run` of commit
+091600e gave the same areas and passed DRC and LVS on both cells.
 
 | Cell | Area (um^2) | Wiring capacitance (fF) | DRC (KLayout deck) | LVS (Magic extraction against the schematic) |
 |---|---|---|---|---|
