@@ -632,7 +632,7 @@ def offset_figures(times, columns, clock_start, first, periods, ones_parity, inp
 
 
 def integrator1_offset(header, netlist, folder, supply):
-    """The first integrator's input-referred offset, defined as the integrator1 bench defines it."""
+    """The first integrator's input-referred offset, defined as the 32-period integrator1 bench that this run replaced defined it."""
     reset_end = OFFSET_CLOCK_START + OFFSET_RESET_PERIODS * PERIOD + PERIOD / 4
     first = OFFSET_RESET_PERIODS + OFFSET_SETTLE_PERIODS
     stop = OFFSET_CLOCK_START + (first + OFFSET_PERIODS) * PERIOD + 50e-9

@@ -84,7 +84,8 @@ xwire_holdb holdb 0 cparasitic C=30f
 xwire_core_vref vref 0 cparasitic C=20f
 xwire_core_vcm vcm 0 cparasitic C=30f
 
-* Shunt every node with 1 TOhm and tighten the truncation error, as the integrator1 bench does
+* Shunt every node with 1 TOhm and tighten the truncation error, as the 32-period integrator1 bench that this run
+* replaced did, so that its offset figures carry over
 .option rshunt=1e12 trtol=1
 
 .end

@@ -36,3 +36,7 @@ the bench, from their on-state tunnelling.
 
 With the leakage gone, ff_hot still missed at -1.59 mV, which is OTA1's own systematic offset at that corner (-1.59 mV
 in a DC run of the OTA alone at 0.52 V). The note on the OTA's systematic offset gives its cause and fix.
+
+Since 2026-12-24 the integrator1 bench is gone: the model bench measures the same offset, with the same definition,
+over four periods after one settling period, and the row integrator1_offset takes that figure (the note on CI time
+gives both at each corner).

@@ -7,9 +7,9 @@ from 135 MOS instances to 47, refcore_plain from 136 to 48. At tt the operating 
 both netlists, and convert's ones-density and power did not move (0.625 and 6.074 uW), while its CPU time fell from
 1178.5 to 765.4 s (the note on CI time).
 
-The kickback bench at tt did move: the plain comparator's threshold went from 0.678 to 0.092 mV and the low-kickback
+The kickback bench at tt did move (signoff sim of the kickback bench at tt on each netlist, 2026-12-24, outside CI): the plain comparator's threshold went from 0.678 to 0.092 mV and the low-kickback
 one's from 0.678 to 0.727 mV; the kickback ratio went from 0.239 to 0.257 (limit 0.5) and the low-kickback decision
-from 1.190 to 1.186 ns. The model's threshold staircase gave 0.794 mV for the low-kickback comparator on both netlists,
+from 1.190 to 1.186 ns. The model's threshold staircase (the same day, outside CI) gave 0.794 mV for the low-kickback comparator on both netlists,
 and 0.479 against -0.109 mV for the plain one.
 
 Cause, from small decks of four 0.5u/0.5u nMOS fingers against one ng=4 instance of the same total width and

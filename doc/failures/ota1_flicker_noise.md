@@ -10,7 +10,7 @@ above the specification's 70 dB at every corner: 72.10, 72.89, 71.02 and 70.47 d
 
 Cause: the pMOS folding sources M13 and M14. At tt they give 89% of the output noise at 100 Hz, mostly flicker, and
 74% at 100 kHz, with the input pair (M11, M12) at 5% and 13% and the nMOS sources M19 and M20 at 6% and 12% (the same
-.noise deck, per-device contributions read from its output). Each carries about 1 uA, more than its half of the input pair's
+.noise deck run once more at tt on 2026-12-24 outside CI, per-device contributions read from its output). Each carries about 1 uA, more than its half of the input pair's
 tail, and their gm is 2.3 times the input pair's (the design review, R7), so their current noise, referred to the
 input through the pair's gm, outweighs the pair's own. The same
 devices carry half of OTA1's offset with mismatch (the design review's R7).
