@@ -18,7 +18,7 @@ Rvin vin_source vin 2k
 Xbias bias1 bias2 bias3 vdd vss bias
 Vib1 bias1 ib1 0
 Vib2 bias2 ib2 0
-XMrefgen bias3 bias3 vss vss sg13_lv_nmos w=1u l=2u ng=2
+XMrefgen bias3 bias3 vss vss sg13_lv_nmos w=1u l=2u ng=1
 
 Xnetwork1 vin x1 vg1 vcm vref p1 p1b p1d p1db p2 p2b d1 d1b d0 d0b vss vdd vdd vss integrator1_network
 Xota1 vcm vg1 o1 ib1 vdd vss ota

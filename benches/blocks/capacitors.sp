@@ -5,7 +5,7 @@ Gazdel integrator capacitances
 
 Vdd vdd 0 {vdd}
 Xbias ib1 ib2 ib3 vdd 0 bias
-XMrefgen ib3 ib3 0 0 sg13_lv_nmos w=1u l=2u ng=2
+XMrefgen ib3 ib3 0 0 sg13_lv_nmos w=1u l=2u ng=1
 
 * First integrator in phase 2 after a one
 * Each plate's far side and the OTA output sit on a source of their own, so that each source's current
