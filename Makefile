@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LVS := $(DRAWN:%=build/lvs/%.spice)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlists layout merged pictures convert range crossings test unit signoff clean
+.PHONY: all netlists layout merged pictures convert range crossings offset-split test unit signoff clean
 
 all: convert
 
@@ -83,6 +83,10 @@ range: netlists layout merged
 # Record each block's shortest bench at the crossings of the corners, outside CI
 crossings: netlists layout merged
 	$(PYTHON) benches/crossings.py
+
+# Split OTA1's offset with mismatch among its device groups, outside CI
+offset-split: netlists
+	$(PYTHON) benches/offset_split.py build/offset_split
 
 unit:
 	$(PYTHON) -m pytest -q tests
