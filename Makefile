@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LVS := $(DRAWN:%=build/lvs/%.spice)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlists layout merged pictures convert range crossings offset-split test unit signoff clean
+.PHONY: all netlists layout merged pictures convert range crossings offset-split sinc3-cases test unit signoff clean
 
 all: convert
 
@@ -87,6 +87,10 @@ crossings: netlists layout merged
 # Split OTA1's offset with mismatch among its device groups, outside CI
 offset-split: netlists
 	$(PYTHON) benches/offset_split.py build/offset_split
+
+# Regenerate the sinc3 bench's bitstream cases from the committed ff_hot model parameters, outside CI
+sinc3-cases:
+	$(PYTHON) tests/cases/make_sinc3_case.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
