@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LVS := $(DRAWN:%=build/lvs/%.spice)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlists layout merged pictures convert range crossings offset-split sinc3-cases test unit signoff clean
+.PHONY: all netlists layout merged pictures convert range crossings offset-split plots sinc3-cases test unit signoff clean
 
 all: convert
 
@@ -87,6 +87,12 @@ crossings: netlists layout merged
 # Split OTA1's offset with mismatch among its device groups, outside CI
 offset-split: netlists
 	$(PYTHON) benches/offset_split.py build/offset_split
+
+# Draw the datasheet's plots from one sign-off run, outside CI
+PLOTS_RUN ?= build/signoff/gazdel
+PLOTS_LABEL ?= $(shell git log -1 --format='commit %h, %cd' --date=short)
+plots:
+	$(PYTHON) doc/plots.py $(PLOTS_RUN) "$(PLOTS_LABEL)"
 
 # Regenerate the sinc3 bench's bitstream cases from the committed ff_hot model parameters, outside CI
 sinc3-cases:
