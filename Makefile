@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LVS := $(DRAWN:%=build/lvs/%.spice)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlists layout merged pictures convert range crossings offset-split plots sinc3-cases test unit signoff clean
+.PHONY: all netlists layout merged pictures convert range crossings currents offset-split plots sinc3-cases test unit signoff clean
 
 all: convert
 
@@ -83,6 +83,10 @@ range: netlists layout merged
 # Record each block's shortest bench at the crossings of the corners, outside CI
 crossings: netlists layout merged
 	$(PYTHON) benches/crossings.py
+
+# Record each block's supply current at the typical corner, outside CI
+currents: netlists layout merged
+	$(PYTHON) benches/currents.py build/currents
 
 # Split OTA1's offset with mismatch among its device groups, outside CI
 offset-split: netlists

@@ -109,13 +109,17 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make` | netlists the schematics, draws the reference core and simulates the whole modulator at the typical corner, printing its ones-density and power |
 | `make test` | what CI runs: netlists, the drawn cells, the Python unit tests, and `signoff run` whole on both configurations |
 
-Three more targets record figures outside CI:
+More targets record figures outside CI:
 
 | Command | What it does |
 |---|---|
 | `make pictures` | redraws doc/refcore.png and doc/refcore_plain.png from the layout |
 | `make range` | runs the modulator at 50 and 750 mV at tt and ss_hot, with the model's density for the same input beside each, and writes the note on the input range (doc/input_range.md) |
 | `make crossings` | runs each block's shortest bench at six corners that cross the four sign-off corners and writes the note on corner crossings (doc/corner_crossings.md; written when it still ran the integrator1 bench, and not rerun since it runs the model bench, as signoff/pending says) |
+| `make currents` | runs the modulator at tt for 16 periods with each block on its own supply source and writes each block's current, averaged over the last eight periods, in the note on block currents (doc/currents.md) |
+| `make offset-split` | runs OTA1 as a follower over 12 mismatch seeds at tt, with every device's mismatch and with each device group's alone, and writes the note on the first-stage offset (doc/offset_split.md) |
+| `make plots` | draws the datasheet's plots (doc/spectrum.png, doc/sndr_amplitude.png, doc/density_error.png, doc/waveforms.png) from one sign-off run's folder, PLOTS_RUN, by default build/signoff/gazdel |
+| `make sinc3-cases` | writes the decimator bench's two bitstream cases again from the committed model parameters of ff_hot |
 
 `.ci/run` installs what the flow uses (make, patch, rsync and git from Debian, pytest and NumPy from PyPI), runs
 `make test` with an empty HOME, prints signoff/pending, and prints its total CPU time (user and system of itself and
@@ -236,16 +240,19 @@ capacitance, and its reference levels at tt.
 | startup | gazdel | the bias cell with the loads that it has in the modulator, supply ramped from 0 V in 10 us, against the working state of the same instance |
 | kickback | gazdel | the extracted refcore and refcore_plain side by side, each threshold found by bisection after the opposite decision, then a decision 1 mV past it, with q loaded by the DAC logic |
 | refcore_dc | refcore | the extracted refcore with its comparator clocked and ib from a bench source, vref and vcm against their targets at tt |
+| sinc3_bench | gazdel | rtl/sinc3.sv in Icarus on two cases in tests/cases/: the model's bitstream at ff_hot (a -1 dBFS tone at 93.75 Hz, 512 + 8192 periods) and a run of 1000 ones then 1000 zeros; every output word is compared with a direct convolution of the bits with the 46-tap impulse response of the transfer function (benches/sinc3_reference.py), and the steps case must reach 4096 and 0 |
+| sinc3_reset | gazdel | rtl/sinc3.sv in Icarus with registers starting unknown, random bits clocked before, during and after an asynchronous reset, counting every unknown output bit after reset |
 
 The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C).
 The measurement code (bitstream density, power and phase ranges, clock edge timing, threshold search) is in gazdel/
-with its tests in tests/, and the model in gazdel/model.py. Three faults are planted as patches that the sign-off applies to a copy:
+with its tests in tests/, and the model in gazdel/model.py. Four faults are planted as patches that the sign-off applies to a copy:
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/bias_startup_off.patch | the bias start-up pull-down wired to the follower gate instead of the mirror gate | bias_startup row |
 | tests/faults/divider_ground_early.patch | the divider's ground strap drawn on the head of R15 instead of R16, so two segments hang from ground with an open end | LVS of refcore.toml |
 | tests/faults/ota_cascode_bias.patch | the OTA's cascode-bias triode device M6 drawn at L=10u instead of 20u, which halves its resistance and lowers both OTAs' gain | sndr_peak row (the model's peak SNDR falls below 70 dB at ff_hot) |
+| tests/faults/sinc3_narrow_comb.patch | the last comb stage of the decimator declared 12 bits wide, so a full-scale word of 4096 reads 0 | sinc3_bench row (the steps case) |
 
 Design failures met so far are kept as short notes in doc/failures/, and doc/design_review.rst keeps the review of the
 plan and of the first circuit with the test or run that covers each case.
