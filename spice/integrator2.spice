@@ -31,7 +31,7 @@ XCload x2 vss cap_cmim w=8.11u l=8.11u
 Xreset vg x2 rstd rstdb vdd vss tgate
 
 * Scale the OTA bias to a fifth
-* Four copies of the OTA's ib diode share ib, so the OTA mirrors 20 nA and draws about 0.35 uA.
+* Four copies of the OTA's ib diode share ib, so the OTA mirrors 20 nA; integrator2 draws 0.50 uA at tt (the note on block currents).
 XMshare1 ib ib vss vss sg13_lv_nmos w=1u l=2u ng=2
 XMshare2 ib ib vss vss sg13_lv_nmos w=1u l=2u ng=2
 XMshare3 ib ib vss vss sg13_lv_nmos w=1u l=2u ng=2
