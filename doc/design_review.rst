@@ -5,7 +5,7 @@ The plan was reviewed before any circuit work by working concrete cases through 
 start-up at the worst corner, the logic's sequences, budgets and the CPU time of the longest run. A second reading of
 the plan against the specification added cases 11 to 13. A review of the first converting circuit, which read every
 netlist and bench and the CI run's waveforms, added cases R1 to R4, and a review of the drawn core, its benches and
-the CI run's time added R5 to R9; R7 (the offset's split) is still to be built. Each case below held for the plan or that circuit,
+the CI run's time added R5 to R9 and the minor case of the follower's dummies. Each case below held for the plan or that circuit,
 and the fix is now in the design or, where the part is not built yet, in the description of that part on the pending
 list. The last column says
 which test or run covers the case, and says so plainly where nothing covers it yet.
@@ -117,8 +117,8 @@ which test or run covers the case, and says so plainly where nothing covers it y
    * - R7
      - OTA1's offset with mismatch is 2.6 mV sigma at tt, half of it from the pMOS folding sources M13 and M14.
      - serious for the sensor, no row
-     - The redesign of the folding sources waits until the specification stands; the split is measured in the decimator and datasheet work.
-     - Not covered yet: integrator1_offset_mismatch on the pending list. The same devices give most of OTA1's in-band noise (the note on OTA1's in-band noise, pending row ota1_noise).
+     - The redesign of the folding sources waits until the specification stands. make offset-split runs OTA1 as a follower at 0.55 V over 12 seeds at tt, once with every device's mismatch and once for each device group alone (the note on the first-stage offset).
+     - make offset-split, outside CI, on 2026-12-24: 2.89 mV sigma with every device, and 1.40 mV from the folding sources, 0.99 mV from the input pair and 0.95 mV from the nMOS mirror, each from 12 samples. No row bounds the offset; it stays on the pending list as integrator1_offset_mismatch. The same devices give most of OTA1's in-band noise (the note on OTA1's in-band noise, pending row ota1_noise).
    * - R8
      - CI took 11,600 CPU seconds on eight cores and 5314 s pinned to two cores, before the model added its runs; the extracted core's fingers were separate devices.
      - serious for landing
@@ -129,3 +129,8 @@ which test or run covers the case, and says so plainly where nothing covers it y
      - minor for the circuit, serious for the plan's target
      - The model bench measures OTA1's and OTA2's DC gain on a 25 mV grid from 0.25 to 0.85 V in their own phase-2 networks with the bias cell, checked against .ac at three points, and the model applies it period by period through the charge balance on the virtual ground; the bench prints HD3 beside HD2.
      - model bench at every corner (ota1_gain_*_db, cost_ota_gain_db, hd3_peak_dbc) and the sndr_peak row. In the .ci/run of commit 091600e on 2026-12-24 OTA1's gain falls by 1.2, 1.6, 2.2 and 3.3 dB from 0.35 to 0.75 V at tt, ss_cold, ss_hot and ff_hot, the gain term costs -0.63, -0.74, -0.65 and -0.50 dB (spread 0.34 to 0.42 dB), HD3 at -1 dBFS is -83.9, -81.8, -86.0 and -83.7 dBc, and the ota1_gain design target is dropped.
+   * - Dummies
+     - The row dummies at the ends of the vcm follower's and the reference buffer's input pairs have their gates on the tails (tailc, tailr), and the end dummies of the follower's pMOS mirror and output rows sit on dc2 and ga, the node that sets the vcm residue.
+     - minor
+     - Not fixed. The input pairs' dummy gates were tied to ground, with the dummies in the schematic for LVS: the vcm residue at ss_hot did not change, and the model bench's first-integrator run no longer found its operating point at ss_cold, so the ties were undone (the note on dummy ties and the operating point). The pMOS dummies cannot leave their rows' poly bands beside the diode's band contact within the poly spacing; each is one finger of 0.3 by 1 um against the 8.4 um of M13's gate on ga.
+     - refgen and model benches at ss_hot with signoff sim on 2026-12-24, with and without the ties: worst vcm residue over 12 samples at 0.5 V 0.1974 and 0.197 mV, worst after a zero at 0.05 V 0.2833 and 0.283 mV. Pending row reference_dummies.
