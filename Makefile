@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LVS := $(DRAWN:%=build/lvs/%.spice)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlists layout merged pictures convert range crossings currents offset-split plots sinc3-cases test unit signoff clean
+.PHONY: all netlists layout merged pictures convert range crossings currents offset-split plots sinc3-cases sinc3-flow sinc3-picture test unit signoff clean
 
 all: convert
 
@@ -103,7 +103,20 @@ sinc3-cases:
 	$(PYTHON) tests/cases/make_sinc3_case.py
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests flow/test_flow.py
+
+# Run the decimator through the stock OpenROAD flow and time it at both Liberty corners
+SINC3_GDS := build/sinc3_flow/results/ihp-sg13g2/sinc3/base/6_final.gds
+
+sinc3-flow:
+	$(PYTHON) flow/flow.py
+
+$(SINC3_GDS):
+	$(PYTHON) flow/flow.py
+
+# Picture of the routed decimator for the README; it is committed
+sinc3-picture: $(SINC3_GDS)
+	klayout -zz -r flow/picture.py -rd gds=$(SINC3_GDS) -rd png=doc/sinc3_layout.png
 
 # Run both configurations whole at the same time, and fail if either fails
 # The drawn core's checks take under a minute beside the modulator's benches; their report follows the modulator's.

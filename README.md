@@ -126,7 +126,8 @@ More targets record figures outside CI:
 every process it waited for) beside its wall time. It fails on SIGNOFF FAIL from either configuration. CI may run on a
 machine with two cores and a 120-minute limit, so the run is budgeted at 9,000 CPU seconds (the note on CI time).
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, KLayout, and `signoff`, the sign-off command that
+The project needs these tools on PATH: ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME (by default /opt/orfs/flow), and `signoff`, the sign-off command that
 judges every bench and every drawn cell against the specification's limits. Only a run whose last line reads SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The kit is IHP SG13G2
 under $PDK_ROOT.
@@ -239,6 +240,7 @@ capacitance, and its reference levels at tt.
 | model | gazdel | the Python model on this corner's block runs, made inside the bench through signoff's header and netlist: the clock generator's phase times, the capacitors from .ac, each OTA's DC gain from 0.25 to 0.85 V, its input-referred noise from .noise (an estimate) and its slew and settling in its own integrator network, the first integrator's offset from the drift of x1 over four periods at vin = 0.4 V with the bit alternating, the comparator's threshold from a staircase on the extracted core, and vref and vcm at the end of each phase after each bit at vin = 0.05, 0.5 and 0.75 V on the extracted core under the integrators' load, each with that input's ideal-loop bits; it prints every parameter, the peak SNDR over -10 to -1 dBFS of a coherent tone near 100 Hz in 2^16 samples, the SNDR at -3 dBFS, HD2 to HD5, the ideal loop's SQNR, each term's cost and the usable input range |
 | startup | gazdel | the bias cell with the loads that it has in the modulator, supply ramped from 0 V in 10 us, against the working state of the same instance |
 | kickback | gazdel | the extracted refcore and refcore_plain side by side, each threshold found by bisection after the opposite decision, then a decision 1 mV past it, with q loaded by the DAC logic |
+| sinc3_flow | gazdel | flow/flow.py: the stock OpenROAD flow on sg13g2_stdcell at 256 kHz with the slow and fast Liberty corners, one thread, then each corner timed alone on the routed design with the flow's SPEF and a 5% derate (setup and hold slack), and the detailed router's violation count |
 | refcore_dc | refcore | the extracted refcore with its comparator clocked and ib from a bench source, vref and vcm against their targets at tt |
 | sinc3_bench | gazdel | rtl/sinc3.sv in Icarus on two cases in tests/cases/: the model's bitstream at ff_hot (a -1 dBFS tone at 93.75 Hz, 512 + 8192 periods) and a run of 1000 ones then 1000 zeros; every output word is compared with a direct convolution of the bits with the 46-tap impulse response of the transfer function (benches/sinc3_reference.py), and the steps case must reach 4096 and 0 |
 | sinc3_reset | gazdel | rtl/sinc3.sv in Icarus with registers starting unknown, random bits clocked before, during and after an asynchronous reset, counting every unknown output bit after reset |
