@@ -21,6 +21,8 @@ PARASITIC_RANGE = (1e-15, 0.3e-12)
 
 GAIN_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-14"
 GAIN_RANGE = (0.25, 0.85)
+# Sweep points kept, wide enough for the grid whatever an OTA's offset with mismatch
+GAIN_WINDOW = (0.235, 0.865)
 GAIN_GRID = 0.025
 GAIN_FLOOR_DB = 20
 GAIN_AGREEMENT_DB = 0.2
@@ -223,6 +225,17 @@ def clock(header, netlist, folder, supply):
 
 # OTA gain
 
+def sweep_window(output, ground, plus, window=GAIN_WINDOW):
+    """The sweep's points whose output lies inside the window, so that the curve rests on the same levels with any offset."""
+    output, ground, plus = (np.asarray(values, float) for values in (output, ground, plus))
+    if not len(output) == len(ground) == len(plus):
+        raise ValueError("the sweep's columns differ in length")
+    inside = (output >= window[0]) & (output <= window[1])
+    if output.size == 0 or output.min() > window[0] or output.max() < window[1]:
+        raise ValueError(f"the sweep's output does not reach {window[0]} to {window[1]} V")
+    return output[inside], ground[inside], plus[inside]
+
+
 def gain_curve(output, ground, plus):
     """Incremental gain d(out)/d(plus - vg) between neighbouring points of a sweep, at their mean output."""
     output, ground, plus = (np.asarray(values, float) for values in (output, ground, plus))
@@ -259,7 +272,7 @@ def ota_gain(which, header, netlist, folder, supply):
     _say(f"{which} gain: DC sweep of the output in the phase-2 network")
     run, log, cpu = _run(folder, f"{which}_gain", deck_text("gain.sp", header, netlist, stage, GAIN_OPTIONS))
     columns = bitstream.read_columns((run / "gain.txt").read_text(), ["v(out)", "v(vg)", "v(plus)"])
-    levels, gains_db = gain_curve(columns["v(out)"], columns["v(vg)"], columns["v(plus)"])
+    levels, gains_db = gain_curve(*sweep_window(columns["v(out)"], columns["v(vg)"], columns["v(plus)"]))
     printed = read_values(log, [f"check_{kind}_{point}" for point in (1, 2, 3) for kind in ("out", "gain")])
     checks = [(printed[f"check_out_{point}"], printed[f"check_gain_{point}"]) for point in (1, 2, 3)]
     check_gain(levels, gains_db, checks)

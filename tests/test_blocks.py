@@ -345,3 +345,22 @@ def test_deck_text_sets_the_stage_and_refuses_an_unknown_ota(tmp_path):
     assert text.splitlines()[1] == f".include {tmp_path / 'header.spice'}"
     with pytest.raises(ValueError):
         blocks.ota_gain("ota3", "header", "netlist", tmp_path, 1.2)
+
+
+def test_sweep_window_keeps_the_same_levels_whatever_the_offset():
+    vset = np.arange(-0.36, 0.3601, 0.01)
+    for offset in (-0.012, 0.0, 0.012):
+        ground = np.full_like(vset, 0.55 + offset)
+        output, kept_ground, plus = blocks.sweep_window(ground + vset, ground, np.full_like(vset, 0.55))
+        assert output.min() >= 0.235 and output.max() <= 0.865
+        assert output.min() < 0.245 and output.max() > 0.855
+        assert len(output) == len(kept_ground) == len(plus)
+
+
+def test_sweep_window_refuses_a_short_sweep_or_unequal_columns():
+    vset = np.arange(-0.31, 0.3101, 0.01)
+    ground = np.full_like(vset, 0.54)
+    with pytest.raises(ValueError):
+        blocks.sweep_window(ground + vset, ground, np.full_like(vset, 0.55))
+    with pytest.raises(ValueError):
+        blocks.sweep_window(np.linspace(0.2, 0.9, 10), np.zeros(9), np.zeros(10))

@@ -22,7 +22,7 @@ Vset out vg dc 0 ac 1
 
 .control
 save v(out) v(vg) v(plus)
-dc vset -0.31 0.31 0.01
+dc vset -0.36 0.36 0.01
 set wr_singlescale
 set wr_vecnames
 wrdata gain.txt v(out) v(vg) v(plus)
