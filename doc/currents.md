@@ -31,4 +31,4 @@ divided by their length. The supply source carried 5.064 uA over the same period
 sum of the blocks differs from it by more than 0.5%. The simulator options are the configuration's (method=gear
 reltol=1e-4).
 
-The run of 2026-12-24 (`python3 benches/currents.py build/currents`) took 161 CPU s.
+The run of 2026-12-24 (`python3 benches/currents.py build/currents`) took 157 CPU s.
