@@ -19,3 +19,19 @@ Fix: the ties are undone, so the drawn core and the schematic are as before and 
 The dummies stay on the tails, dc2 and ga, on the pending list. A start that does not rest on Newton's convergence
 (a supply ramp long enough for the divider's filter, or a robust initial state) is needed before any device is added
 to the reference generator.
+
+## Second attempt: a transient operating point
+
+On 2026-12-24 the ties were put back in a working tree (the cell and layout changes as above) and the
+first-integrator run was given `optran 1 1 1 100n 1m 0`, which keeps ngspice's Newton, gmin and source stepping
+and, only where all three fail, runs a 1 ms pseudo-transient from zero instead of the default 10 us. Run by hand at
+ss_cold, the default iteration and both steppings failed as before, and the 1 ms pseudo-transient ended with the
+loaded generator's vcm at 0.5507 V (0.5507 V also with a pure 1 ms pseudo-transient, `optran 0 0 0 100n 1m 0`;
+0.5507 V after 200 us; a 1 us step failed on a time step too small). In `signoff sim` of the model bench at ss_cold
+the run then passed (offset +0.4098 mV, each bit pair within 0.2 uV) but took 59.3 CPU s, and the next run, the
+comparator's threshold with the reference core in the loop, stopped on a time step too small at 24.5 us with
+trouble at vrefin, although its operating point had converged by gmin stepping. The reference generator's
+solution at ss_cold is fragile with the two extra devices in more than its start, so the ties stay undone and
+the row reference_dummies stays pending. What is left to try: find why the generator's matrix is so sensitive at
+ss_cold (a node with no DC path other than a gate, or a near-singular loop at the cold slow corner), then tie the
+dummies again.
