@@ -95,10 +95,11 @@ plan's tighter targets (refgen_accuracy), the OTAs' currents against their budge
 integrator's offset with mismatch (integrator1_offset_mismatch), convert's and CI's CPU time (convert_cpu, ci_cpu) and
 the corner-crossings note, which has not been rerun since make crossings took the model bench (crossings_note).
 
-Two notes record runs outside CI. The note on the input range (doc/input_range.md, `make range`) gives the exact
+Two notes record runs outside CI. The note on the input range, written by `make range`, gives the exact
 ones-density at 50 and 750 mV at tt and ss_hot, with the model's density equal to it in all four runs. The note on
-corner crossings (doc/corner_crossings.md, `make crossings`) gives each block's shortest bench at six corners between
-the four above, where every row holds.
+corner crossings, written by `make crossings`, gives each block's shortest bench at six corners between the four
+above, where every row held when it last ran; it has not been rerun since the model bench replaced the integrator1
+bench (crossings_note on the pending list).
 
 ## Getting started
 
@@ -258,8 +259,3 @@ with its tests in tests/, and the model in gazdel/model.py. Four faults are plan
 
 Design failures met so far are kept as short notes in doc/failures/, and doc/design_review.rst keeps the review of the
 plan and of the first circuit with the test or run that covers each case.
-
-## Not built yet
-
-The sinc3 decimator with its bench, reset test and flow, the datasheet, and the logic fault are not built yet. Each
-stands as a row of signoff/pending with its reason, beside the design targets that are still missed.
