@@ -52,6 +52,9 @@ OFFSET_PAIR_SPREAD = 0.02e-3
 OFFSET_INPUT = 0.4
 OFFSET_RATIO = 0.15
 OFFSET_LIMIT = 20e-3
+# At ss_cold the Sparse solver's Newton, gmin and source stepping miss the operating point for most sub-microvolt
+# changes of the deck, and the short pseudo-transient then leaves the loaded generator unsettled. KLU finds it.
+OFFSET_OPTIONS = ".option klu"
 
 # Steps of each integrator: its input in phase 1 and the bit in phase 2
 # OTA1 moves C1 (vin - vdac), 0.75 V for a large step. OTA2 moves C3 (x1 - vcm) + C4 (vref/2 - vdac),
@@ -649,7 +652,7 @@ def integrator1_offset(header, netlist, folder, supply):
     reset_end = OFFSET_CLOCK_START + OFFSET_RESET_PERIODS * PERIOD + PERIOD / 4
     first = OFFSET_RESET_PERIODS + OFFSET_SETTLE_PERIODS
     stop = OFFSET_CLOCK_START + (first + OFFSET_PERIODS) * PERIOD + 50e-9
-    text = deck_text("offset.sp", header, netlist)
+    text = deck_text("offset.sp", header, netlist, options=OFFSET_OPTIONS)
     timing = (f".param period={PERIOD:.9g} clockstart={OFFSET_CLOCK_START:.6g} resetend={reset_end:.9g} "
               f"bitstart={OFFSET_CLOCK_START + OFFSET_RESET_PERIODS * PERIOD:.9g} bitdelay=60n")
     text, count = re.subn(r"(?m)^\.param period=.*$", timing, text)

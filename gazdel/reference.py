@@ -28,7 +28,9 @@ MOVES_COLUMNS = ["time", "v(vref)", "v(vcm)", "v(p1)", "v(p2)", "v(d1)", "v(d0)"
 # Threshold run: a staircase of x2 from below vcm to above and back, one decision a step
 DECISION_PERIOD = 0.5e-6
 DECISION_START = 20e-9
-DECISION_STEP = 125e-9
+# With a 125 ns step ngspice stopped on a time step too small at a clock edge in 1 or 2 of 9 runs at ss_cold,
+# each with the bandgap tap moved by under 2 uV. With 20 ns none of 18 such runs stopped.
+DECISION_STEP = 20e-9
 STEP_DELAY = 10e-9
 STEP_EDGE = 2e-9
 INPUT_LEAD = 5e-9

@@ -45,8 +45,8 @@ xclock clk p1 p1b p1d p1db p2 p2b p2d p2db clkcmp vdd 0 clkgen
 xfeedback q rst p2d bitout d1 d1b d0 d0b rstd rstdb vdd 0 dac
 
 * The reference generator as the bias cell's load on ib3, its outputs on their own decoupling
-* With a diode alone on ib3, the offset read 0.13 mV higher at ss_cold. The nodeset keeps the operating point
-* off a state with vcm near 0.27 V that the reference generator can take at ss_cold.
+* With a diode alone on ib3, the offset read 0.13 mV higher at ss_cold. The nodeset starts Newton near the
+* generator's one DC state, which the default solver and a short pseudo-transient can miss at ss_cold.
 vrefin_load refin_source 0 0.8
 rrefin_load refin_source refin_load 10k
 xgenerator refin_load vref_load vcm_load vref_load vcm_load ib3 vdd 0 refgen
