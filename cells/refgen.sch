@@ -200,3 +200,16 @@ C {lab_pin.sym} 1120 910 0 1 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1380 880 0 0 {name=C10 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 1380 850 0 1 {name=l123 lab=vcm}
 C {lab_pin.sym} 1380 910 0 1 {name=l124 lab=vss}
+T {row dummies} -160 1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 1200 0 0 {name=M16 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 1200 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} -100 1170 0 1 {name=l130 lab=tailr}
+C {lab_pin.sym} -100 1230 0 1 {name=l131 lab=tailr}
+C {lab_pin.sym} -100 1200 0 1 {name=l132 lab=vss}
+T {ends of the M4/M5 row: gates grounded, off the tail} -50 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 1360 0 0 {name=M17 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 1360 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} -100 1330 0 1 {name=l134 lab=tailc}
+C {lab_pin.sym} -100 1390 0 1 {name=l135 lab=tailc}
+C {lab_pin.sym} -100 1360 0 1 {name=l136 lab=vss}
+T {ends of the M9/M10 row: gates grounded, off the tail} -50 1350 0 0 0.2 0.2 {}

@@ -132,5 +132,5 @@ which test or run covers the case, and says so plainly where nothing covers it y
    * - Dummies
      - The row dummies at the ends of the vcm follower's and the reference buffer's input pairs have their gates on the tails (tailc, tailr), and the end dummies of the follower's pMOS mirror and output rows sit on dc2 and ga, the node that sets the vcm residue.
      - minor
-     - Not fixed. The input pairs' dummy gates were tied to ground, with the dummies in the schematic for LVS: the vcm residue at ss_hot did not change, and the model bench's first-integrator run no longer found its operating point at ss_cold, so the ties were undone; a second try with a 1 ms transient operating point got that run through at ss_cold, but the comparator run with the reference core then stopped on a time step too small, so they stay undone (the note on dummy ties and the operating point). The pMOS dummies cannot leave their rows' poly bands beside the diode's band contact within the poly spacing; each is one finger of 0.3 by 1 um against the 8.4 um of M13's gate on ga.
-     - refgen and model benches at ss_hot with signoff sim on 2026-12-24, with and without the ties: worst vcm residue over 12 samples at 0.5 V 0.1974 and 0.197 mV, worst after a zero at 0.05 V 0.2833 and 0.283 mV. Pending row reference_dummies.
+     - Fixed for the input pairs: their end dummies have their gates on the ground rail, with M16 and M17 in the reference generator's schematic for LVS. The first two tries broke the model bench at ss_cold, first in the first-integrator run's operating point and then in the comparator run's time step; both stops also occurred without the dummies under sub-microvolt changes of the deck, and the third try gave the first-integrator run ngspice's KLU solver and the threshold run a 20 ns maximum step (the note on dummy ties and the operating point). The pMOS dummies cannot leave their rows' poly bands beside the diode's band contact within the poly spacing; each is one finger of 0.3 by 1 um against the 8.4 um of M13's gate on ga.
+     - refgen and model benches at ss_hot with signoff sim on 2026-12-24, with and without the ties: worst vcm residue over 12 samples at 0.5 V 0.1974 and 0.197 mV, worst after a zero at 0.05 V 0.2833 and 0.283 mV; model bench at tt and ss_cold with signoff sim on 2026-12-25 before and after the third try, every figure within its noise. Pending row reference_dummies for the pMOS dummies.

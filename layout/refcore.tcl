@@ -567,15 +567,10 @@ proc refgen_buffer {} {
     foreach k {0 1 3 5 7 9 10} { tie buffer_load d$k $top }
     tie M8 S $top
 
-    # Route the tail, with the dummy gates on it
-    set left [expr {[tx buffer_input g0] - 0.6}]
-    set right [expr {[tx buffer_input g9] + 0.6}]
+    # Route the tail, and ground the dummy gates, which would load tailr
     track [ch RW 1] {{t M2a D} {t M2b D} {t buffer_input d0} {t buffer_input d1} {t buffer_input d3} {t buffer_input d5}
-        {t buffer_input d7} {t buffer_input d9} {t buffer_input d10} {r $left} {r $right}}
-    track [ch RX 0] {{t buffer_input g0} {r $left}}
-    track [ch RX 0] {{t buffer_input g9} {r $right}}
-    riser $left [ch RW 1] [ch RX 0]
-    riser $right [ch RW 1] [ch RX 0]
+        {t buffer_input d7} {t buffer_input d9} {t buffer_input d10}}
+    dummy_gates buffer_input {0 9}
 
     # Route ib to every gate of the mirror; it leaves at the bottom edge
     set ib [tx M1 D]
@@ -769,6 +764,17 @@ proc gate_taps {name net} {
     return [lmap k [lsearch -all -exact $bank($name,gates) $net] {list t $name g$k}]
 }
 
+# Dummy gates of an input pair to the ground rail, each by a riser just outside its
+# finger, beside the drain taps that drop to the tail track
+proc dummy_gates {name fingers} {
+    foreach k $fingers {
+        set x [expr {[tx $name g$k] + ($k == 0 ? -0.6 : 0.6)}]
+        track [ch RX 0] [list [list t $name g$k] [list r $x]]
+        riser $x -0.2 [ch RX 0]
+        stack $x -0.2 4
+    }
+}
+
 # Follower tail M3 and sink M14: fingers of M1's size on one diffusion, in pairs
 # that alternate, with the odd finger of M14 at the end beside M2b
 proc follower_bias {x} {
@@ -895,16 +901,11 @@ proc refgen_follower {left} {
     set pitch [expr {[tx follower_bias d1] - [tx follower_bias d0]}]
     nmos follower_input [expr {$ga - 3 * $pitch}] 0 [expr {[size M9 w] / 4.0}] [size M9 l] 10
 
-    # Route the tail from the bias bank, with the dummy gates on it
-    set tail_left [expr {[tx follower_input g0] - 0.6}]
-    set tail_right [expr {[tx follower_input g9] + 0.6}]
+    # Route the tail from the bias bank, and ground the dummy gates, which would load tailc
     track [ch RW 4] [concat [strip_taps follower_bias tailc] {{t follower_input d0} {t follower_input d1}
         {t follower_input d3} {t follower_input d5} {t follower_input d7} {t follower_input d9}
-        {t follower_input d10} {r $tail_left} {r $tail_right}}]
-    track [ch RX 0] {{t follower_input g0} {r $tail_left}}
-    track [ch RX 0] {{t follower_input g9} {r $tail_right}}
-    riser $tail_left [ch RW 4] [ch RX 0]
-    riser $tail_right [ch RW 4] [ch RX 0]
+        {t follower_input d10}}]
+    dummy_gates follower_input {0 9}
 
     # Route ga: M12's drains join on a metal2 line over the mirror, and the
     # pair's drains rise straight to it, the outer one through the gate band of M13

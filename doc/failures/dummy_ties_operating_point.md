@@ -35,3 +35,32 @@ solution at ss_cold is fragile with the two extra devices in more than its start
 the row reference_dummies stays pending. What is left to try: find why the generator's matrix is so sensitive at
 ss_cold (a node with no DC path other than a gate, or a near-singular loop at the cold slow corner), then tie the
 dummies again.
+
+## Third attempt: the solver and the threshold run's step
+
+On 2026-12-25 the ties were put back once more, and the two stops were traced to ngspice's numerics rather than to
+the dummies. The reference generator has one DC state. Started from vcm at 0.27 V, a DC run converged to 0.5507 V,
+and a transient from that state settled within 300 us, so the 0.27 V was the short pseudo-transient's unsettled
+point. The deck without the dummies failed as well, in 7 of 9 runs with vrefin moved in 0.5 uV steps, while at tt
+or at 27 C none failed. With ngspice's KLU solver all 18 runs converged. The comparator's threshold run also
+stopped at random clock edges without the dummies, in 2 of 9 runs with the bandgap tap moved in 0.5 uV steps, and
+writing 0.8 as 0.8000000 in the deck was enough to flip a run. With a 20 ns maximum step in place of 125 ns, none
+of 18 such runs stopped at ss_cold and none of 9 at tt, at about a tenth more CPU time.
+
+Fix: the first-integrator run uses `.option klu`, the threshold run steps at most 20 ns, and the input pairs' end
+dummies have their gates on the ground rail again (M16 and M17 in the reference generator's schematic). The drawn
+core passed its own signoff run (DRC, LVS, its rows and its planted fault). With `signoff sim` of the model bench,
+one corner a run, the figures at tt and ss_cold stayed within their noise:
+
+| Corner | Build | Offset (mV) | Threshold (mV) | vcm residue at 0.05 V (mV) | Peak SNDR (dB) | CPU s |
+|---|---|---|---|---|---|---|
+| tt | as before | +0.1882 | 0.7944 | 0.08288 | 72.12 | 154.1 |
+| tt | ties and both options | +0.1891 | 0.8444 | 0.08287 | 72.18 | 155.8 |
+| ss_cold | as before | +0.2766 | 0.6388 | 0.06391 | 72.93 | 161.3 |
+| ss_cold | ties and both options | +0.2770 | 0.6384 | 0.0639 | 72.91 | 162.1 |
+
+The threshold figure moves in steps of 0.05 mV between runs that differ by sub-microvolt changes of the deck
+(0.589, 0.639 and 0.689 mV at ss_cold), so the move at tt is within its resolution. The same bench with the ties
+passed at ss_hot, ff_hot and ss_cold_bcs, and startup, refgen_loop and ota_loop met every row at those corners and
+at tt and ss_cold. The pMOS end dummies of the follower's mirror and output rows stay on dc2 and ga.
+
