@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LVS := $(DRAWN:%=build/lvs/%.spice)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlists layout merged pictures convert range crossings currents offset-split plots sinc3-cases sinc3-flow sinc3-picture test unit signoff clean
+.PHONY: all netlists layout merged pictures convert range crossings currents offset-split area plots sinc3-cases sinc3-flow sinc3-picture test unit signoff clean
 
 all: convert
 
@@ -91,6 +91,10 @@ currents: netlists layout merged
 # Split OTA1's offset with mismatch among its device groups, outside CI
 offset-split: netlists
 	$(PYTHON) benches/offset_split.py build/offset_split
+
+# Estimate the undrawn blocks' area from their netlists for the datasheet
+area: netlists
+	$(PYTHON) doc/area_estimate.py
 
 # Draw the datasheet's plots from one sign-off run, outside CI
 PLOTS_RUN ?= build/signoff/gazdel
