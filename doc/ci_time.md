@@ -76,3 +76,26 @@ The refgen bench, the model's reference-core runs and its first-integrator offse
 CPU s a sample, about a tenth less, but the worst vcm residue came out at 0.217 mV against 0.065 mV and the worst vref
 move per pC at 0.68 against 0.035 mV/pC, while the level errors stayed within 0.005 percentage points. The model bench
 at tt gave a peak SNDR of 71.80 against 72.10 dB. The residues need the short step, so it stays at 20 ns.
+
+## Two cores
+
+The `.ci/run` of commit a2826cc on 2026-12-25 ran from a fresh clone with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), with nothing else on those cores. It printed 7,988 CPU s and 4,489 s of wall time (75 minutes)
+and exited with status 0, within the budget of 9,000 CPU s and the 120-minute limit. The split, from each bench's
+printed CPU time:
+
+| Part | CPU s |
+|---|---|
+| convert, transistor runs at tt, ss_cold, ss_hot and ff_hot | 659, 733, 834 and 1026 (3,252) |
+| convert, parameter runs and model | 105, 102, 105 and 101 (413) |
+| refgen, 12 samples a corner | 543, 545, 560 and 486 (2,134) |
+| model bench | 178, 196, 202 and 189 (764) |
+| the cascode-bias fault's four model-bench runs | 808 |
+| the rest (kickback, the short benches, the drawn core's checks, the decimator's flow, make and the unit tests) | about 617 |
+
+The same benches took about a third more CPU time in the eight-core run of commit 091600e (convert 935 s at tt),
+where eight runs shared the machine. At ff_hot convert stopped once on a time step too small and ran again with
+denser breakpoints, so its figure holds two runs. A two-core run of commit 16f1055 on the same day, stopped during
+its model bench when the dummy ties were ready, gave convert 580, 606, 657 and 779 CPU s,
+so one run's CPU time varies by a tenth or more between such runs.
+
