@@ -6,6 +6,9 @@ of a battery-less RFID tag at fs = 256 kHz with an oversampling ratio of 128, fr
 a 550 mV common mode and DAC levels of 0 and 800 mV. Its comparator is a low-kickback StrongArm latch, so that the
 decision does not disturb the 550 mV node that both integrators use as virtual ground and sampling reference.
 
+If you integrate Gazdel, start with the Gazdel datasheet (doc/datasheet.md). It gives the ports, the power-up
+sequence, the usable input range and every figure with its limit, corner and source.
+
 ```
                  vrefin (800 mV)
                     |
@@ -27,13 +30,13 @@ decision does not disturb the 550 mV node that both integrators use as virtual g
 ## Results
 
 All figures below come from one run of `.ci/run` (`signoff run` whole on both configurations) on a fresh clone of
-commit 091600e on 2026-12-24, except where a row names another run. The circuits, benches and model here are the
-same as in that commit. In the Source column, "extracted core" means that the bench simulates refcore (and
-refcore_plain) as the netlist extracted from its layout, with each device's fingers merged, "schematic" that every
-cell in the bench is a schematic, and "model" that the figure comes from the Python model on that bench's own block
-runs at the corner. The other cells (OTAs, switches, bias, clock generator, DAC logic) are schematics in every bench.
-The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's log. The full list
-of open rows is signoff/pending, which CI prints.
+commit a2826cc on 2026-12-25, pinned to two cores, except where a row names another run. The circuits, benches and
+model here are the same as in that commit. In the Source column, "extracted core" means that the bench simulates
+refcore (and refcore_plain) as the netlist extracted from its layout, with each device's fingers merged, "schematic"
+that every cell in the bench is a schematic, and "model" that the figure comes from the Python model on that bench's
+own block runs at the corner. The other cells (OTAs, switches, bias, clock generator, DAC logic) are schematics in
+every bench. The per-corner values stand in that run's build/signoff/gazdel/spec/values.csv and in each bench's log.
+The full list of open rows is signoff/pending, which CI prints.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -45,19 +48,19 @@ of open rows is signoff/pending, which CI prints.
 | x1 peaks (V) | none | 0.289 to 0.799 | 0.281 to 0.783 | 0.291 to 0.783 | 0.306 to 0.818 | convert | extracted core |
 | x2 at the end of each phase (V) | none | 0.520 to 0.592 | 0.518 to 0.592 | 0.518 to 0.593 | 0.517 to 0.591 | convert | extracted core |
 | x2 peaks (V) | none | 0.474 to 0.614 | 0.474 to 0.617 | 0.475 to 0.617 | 0.472 to 0.610 | convert | extracted core |
-| Peak SNDR in 1 kHz, -10 to -1 dBFS (dB) | 70 (stretch 80) | 72.10 | 72.89 | 71.02 | 70.47 | model | model, extracted core |
-| SNDR at -3 dBFS (dB) | none | 70.36 | 71.49 | 68.91 | 68.71 | model | model, extracted core |
-| HD2 and HD3 at the peak (dBc) | none | -89.3, -83.9 | -93.0, -81.8 | -84.4, -86.0 | -81.6, -83.7 | model | model, extracted core |
-| HD2 and HD3 at -3 dBFS (dBc) | none | -85.8, -88.7 | -89.0, -88.4 | -82.8, -87.6 | -81.8, -87.0 | model | model, extracted core |
+| Peak SNDR in 1 kHz, -10 to -1 dBFS (dB) | 70 (stretch 80) | 72.18 | 72.91 | 70.86 | 70.47 | model | model, extracted core |
+| SNDR at -3 dBFS (dB) | none | 70.46 | 71.62 | 68.89 | 68.80 | model | model, extracted core |
+| HD2 and HD3 at the peak (dBc) | none | -89.3, -84.1 | -92.8, -81.9 | -84.3, -85.7 | -81.6, -83.7 | model | model, extracted core |
+| HD2 and HD3 at -3 dBFS (dBc) | none | -85.7, -88.5 | -89.0, -88.5 | -82.8, -87.7 | -81.9, -87.1 | model | model, extracted core |
 | Ideal loop's peak SQNR, every term off (dB) | none | 83.72 | 83.82 | 83.93 | 85.27 | model | model |
-| Usable DC input range (mV) | none | 15 to 785 | 15 to 785 | 15 to 790 | 25 to 785 | model | model, extracted core |
+| Usable DC input range (mV) | none | 15 to 785 | 15 to 785 | 15 to 790 | 20 to 785 | model | model, extracted core |
 | OTA1 DC gain at 0.55 V (dB) | none | 60.6 | 63.1 | 57.8 | 57.0 | model | schematic |
 | OTA1 gain drop from 0.35 to 0.75 V (dB) | none | 1.20 | 1.61 | 2.21 | 3.29 | model | schematic |
 | OTA1 input noise 1 Hz to 1 kHz, estimate (uV rms) | none | 61.6 | 53.4 | 74.5 | 72.9 | model | schematic |
-| Comparator threshold against vcm (mV) | none | 0.794 | 0.639 | 1.260 | 1.143 | model | extracted core |
-| vref one-level shift at 0.05, 0.5, 0.75 V (uV) | none | 3.2, 3.5, 2.1 | 2.5, -0.4, 1.4 | -36.8, -14.9, -5.2 | -50.9, 8.3, 5.1 | model | extracted core |
+| Comparator threshold against vcm (mV) | none | 0.844 | 0.638 | 1.260 | 1.143 | model | extracted core |
+| vref one-level shift at 0.05, 0.5, 0.75 V (uV) | none | 3.1, 3.4, 2.1 | 2.5, -0.4, 1.4 | -36.9, -15.0, -5.2 | -50.8, 8.3, 5.1 | model | extracted core |
 | Worst vcm residue after a zero at 0.05 V (mV) | none | 0.083 | 0.064 | 0.283 | 0.159 | model | extracted core |
-| First integrator offset, nominal (mV) | 1 (own row) | +0.188 | +0.277 | +0.136 | -0.226 | model | schematic |
+| First integrator offset, nominal (mV) | 1 (own row) | +0.189 | +0.277 | +0.137 | -0.225 | model | schematic |
 | OTA1 phase margin (deg) | 55 | 69.7 | 73.1 | 72.4 | 66.7 | ota_loop | schematic |
 | OTA2 phase margin (deg) | 55 | 70.2 | 71.6 | 70.7 | 64.9 | ota_loop | schematic |
 | OTA1 loop gain at 100 Hz (dB) | 50 (own row) | 60.5 | 63.1 | 57.5 | 56.3 | ota_loop | schematic |
@@ -72,34 +75,38 @@ of open rows is signoff/pending, which CI prints.
 | Kickback ratio, low-kickback over plain | 0.5 | 0.257 | 0.248 | 0.229 | 0.263 | kickback | extracted core |
 | Kick on vcm, low-kickback and plain (mV) | none | 0.044, 0.171 | 0.027, 0.107 | 0.034, 0.150 | 0.069, 0.263 | kickback | extracted core |
 | Comparator decision after the opposite one (ns) | 20 (own row) | 1.19 | 3.14 | 2.11 | 0.79 | kickback | extracted core |
-| CPU time of convert, transistor run and model runs (s) | 480, a design target, for the transistor run | 935 + 134 | 1001 + 137 | 1030 + 132 | 1230 + 131 | convert | extracted core |
-| CPU time of the model bench (s) | none | 247 | 246 | 248 | 247 | model |  |
-| CPU time of the refgen bench, 12 samples (s) | none | 711 | 709 | 695 | 609 | refgen | extracted core |
+| CPU time of convert, transistor run and model runs (s) | 480, a design target, for the transistor run | 659 + 105 | 733 + 102 | 834 + 105 | 1026 + 101 | convert | extracted core |
+| CPU time of the model bench (s) | none | 178 | 196 | 202 | 189 | model |  |
+| CPU time of the refgen bench, 12 samples (s) | none | 543 | 545 | 560 | 486 | refgen | extracted core |
 
 Power has its limit at tt only; the other corners are printed for the record. The model's figures rest on estimates
 where they say so: the OTA noise comes from .noise, since ngspice has no periodic noise analysis. The model bench
 also prints what each term costs the peak SNDR, as the mean of four noise realizations with the term off against all
-on: OTA noise costs 5.8 to 8.4 dB, and every other term less than 0.5 dB at every corner (a negative cost is a
-difference within the spread of 0.16 to 0.42 dB). So the OTAs' gain curves, their slew and settling, and vref's
-one-level shift across the input range (its change across the range is 1.4, 3.0, 31.6 and 59.1 uV at tt, ss_cold,
+on: OTA noise costs 5.9 to 8.4 dB, and every other term less than 0.5 dB at every corner (a negative cost is a
+difference within the spread of 0.17 to 0.42 dB). So the OTAs' gain curves, their slew and settling, and vref's
+one-level shift across the input range (its change across the range is 1.4, 3.0, 31.7 and 59.1 uV at tt, ss_cold,
 ss_hot and ff_hot) are no longer design targets on the pending list. The peak SNDR holds its 70 dB at every corner,
-with 0.47 dB to spare at ff_hot; the 80 dB stretch row is printed as unmet. At ff_hot convert stalled once at 233.67
-us and ran again with denser breakpoints (the note on the convert time step); two of 48 refgen samples stalled at
-reltol 1e-3 and ran again at 1e-4. The drawn core alone, in signoff/refcore.toml at tt, gives a vref error of 0.037%
-and a vcm error of 0.094% with ib from a bench source. The run used 10,132 CPU s in 1690 s on eight cores, over its
-budget of 9,000 (ci_cpu on the pending list, and the note on CI time).
+with 0.47 dB to spare at ff_hot; the 80 dB stretch row is printed as unmet. At ff_hot convert stopped once on a time
+step too small and ran again with denser breakpoints (the note on the convert time step). The drawn core alone, in
+signoff/refcore.toml at tt, gives a vref error of 0.037% and a vcm error of 0.094% with ib from a bench source. The
+run used 7,988 CPU s in 4,489 s of wall time, within its budget of 9,000 CPU s (the note on CI time). Both
+configurations ended with SIGNOFF PASS, and each planted fault was caught: the OTA cascode-bias fault by the peak
+SNDR at ff_hot (69.31 dB), the decimator's narrow comb by its bench, the bias start-up fault by the bias_startup
+row, and the drawn core's early divider ground by LVS.
 
 Still open and printed by CI with their figures: OTA1's in-band noise against the plan's budget (ota1_noise), the vcm
 residue at the low end of the input (vcm_residue_low_input), the spread of vref and vcm over mismatch against the
 plan's tighter targets (refgen_accuracy), the OTAs' currents against their budgets (ota_current), the first
-integrator's offset with mismatch (integrator1_offset_mismatch), convert's and CI's CPU time (convert_cpu, ci_cpu) and
-the corner-crossings note, which has not been rerun since make crossings took the model bench (crossings_note).
+integrator's offset with mismatch (integrator1_offset_mismatch), convert's CPU time (convert_cpu), the follower's
+pMOS row dummies in the drawn core (reference_dummies) and the corner-crossings note (crossings_note).
 
-Two notes record runs outside CI. The note on the input range, written by `make range`, gives the exact
-ones-density at 50 and 750 mV at tt and ss_hot, with the model's density equal to it in all four runs. The note on
-corner crossings, written by `make crossings`, gives each block's shortest bench at six corners between the four
-above, where every row held when it last ran; it has not been rerun since the model bench replaced the integrator1
-bench (crossings_note on the pending list).
+Two notes record runs outside CI. The note on the input range, written by `make range`, gives the exact ones-density
+at 50 and 750 mV at tt and ss_hot, with the model's density equal to it in all four runs. The note on corner
+crossings, written by `make crossings` on 2026-12-25 on the circuits and benches of commit a2826cc, gives each
+block's shortest bench at six corners between the four above. Every row held at all six, the peak SNDR with 70.09 dB
+at ss_hot_high. The model bench stopped in 11 of its 12 mismatch samples, because its comparator staircase is fixed
+at 549.5 to 552.5 mV while vcm and the comparator's offset move by millivolts with mismatch (crossings_note on the
+pending list).
 
 ## Getting started
 
@@ -116,9 +123,10 @@ More targets record figures outside CI:
 |---|---|
 | `make pictures` | redraws doc/refcore.png and doc/refcore_plain.png from the layout |
 | `make range` | runs the modulator at 50 and 750 mV at tt and ss_hot, with the model's density for the same input beside each, and writes the note on the input range (doc/input_range.md) |
-| `make crossings` | runs each block's shortest bench at six corners that cross the four sign-off corners and writes the note on corner crossings (doc/corner_crossings.md; written when it still ran the integrator1 bench, and not rerun since it runs the model bench, as signoff/pending says) |
+| `make crossings` | runs each block's shortest bench at six corners that cross the four sign-off corners and writes the note on corner crossings (doc/corner_crossings.md) |
 | `make currents` | runs the modulator at tt for 16 periods with each block on its own supply source and writes each block's current, averaged over the last eight periods, in the note on block currents (doc/currents.md) |
 | `make offset-split` | runs OTA1 as a follower over 12 mismatch seeds at tt, with every device's mismatch and with each device group's alone, and writes the note on the first-stage offset (doc/offset_split.md) |
+| `make area` | estimates the undrawn blocks' area from their netlists for the datasheet, with the same rule checked against the drawn core |
 | `make plots` | draws the datasheet's plots (doc/spectrum.png, doc/sndr_amplitude.png, doc/density_error.png, doc/waveforms.png) from one sign-off run's folder, PLOTS_RUN, by default build/signoff/gazdel |
 | `make sinc3-cases` | writes the decimator bench's two bitstream cases again from the committed model parameters of ff_hot |
 
@@ -205,7 +213,9 @@ The matching is drawn as follows:
 - The comparator's input pair is one diffusion with a dummy at each end and the fingers in the order
   inp inp inm inm inm inm inp inp, so both devices share a centroid. The pair's drains and the latch nodes run on
   tracks of equal span between grounded ones.
-- The reference buffer's and the vcm follower's input pairs and mirrors are interdigitated in their rows.
+- The reference buffer's and the vcm follower's input pairs and mirrors are interdigitated in their rows. The input
+  pairs' end dummies have their gates on the ground rail, and the follower's pMOS end dummies stay in their rows'
+  poly bands on dc2 and ga (reference_dummies on the pending list).
 - The rhigh divider is one array of equal stripes with a grounded dummy at each end and the vcm tap between the fifth
   and sixth segment. The tap filter is drawn in the same array.
 - The decoupling MIM capacitors sit above the rows beside the node they hold, vref's to the left and vcm's to the
@@ -214,13 +224,12 @@ The matching is drawn as follows:
   latch outputs.
 
 Every port is labelled on metal in the top cell. The figures below come from `signoff run signoff/refcore.toml` in
-the `.ci/run` of commit 0bc2d44 on 2026-12-24; the drawn core has not changed since, and the `.ci/run` of commit
-091600e gave the same areas and passed DRC and LVS on both cells.
+the `.ci/run` of commit a2826cc on 2026-12-25. Netgen counts each port as a device.
 
 | Cell | Area (um^2) | Wiring capacitance (fF) | DRC (KLayout deck) | LVS (Magic extraction against the schematic) |
 |---|---|---|---|---|
-| refcore | 49,003 | 594 | no violation | 70 devices and 10 ports match |
-| refcore_plain | 49,640 | 604 | no violation | 71 devices and 10 ports match |
+| refcore | 49,003 | 590 | no violation | 59 devices, 10 of them ports, and 30 nets match |
+| refcore_plain | 49,640 | 599 | no violation | 60 devices, 10 of them ports, and 29 nets match |
 
 ## Verification
 
