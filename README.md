@@ -6,7 +6,7 @@ of a battery-less RFID tag at fs = 256 kHz with an oversampling ratio of 128, fr
 a 550 mV common mode and DAC levels of 0 and 800 mV. Its comparator is a low-kickback StrongArm latch, so that the
 decision does not disturb the 550 mV node that both integrators use as virtual ground and sampling reference.
 
-If you integrate Gazdel, start with the Gazdel datasheet (doc/datasheet.md). It gives the ports, the power-up
+If you integrate Gazdel, start with the Gazdel datasheet in the doc folder. It gives the ports, the power-up
 sequence, the usable input range and every figure with its limit, corner and source.
 
 ```
