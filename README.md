@@ -48,8 +48,8 @@ The full list of open rows is signoff/pending, which CI prints.
 | x1 peaks (V) | none | 0.289 to 0.799 | 0.281 to 0.783 | 0.291 to 0.783 | 0.306 to 0.818 | convert | extracted core |
 | x2 at the end of each phase (V) | none | 0.520 to 0.592 | 0.518 to 0.592 | 0.518 to 0.593 | 0.517 to 0.591 | convert | extracted core |
 | x2 peaks (V) | none | 0.474 to 0.614 | 0.474 to 0.617 | 0.475 to 0.617 | 0.472 to 0.610 | convert | extracted core |
-| Peak SNDR in 1 kHz, -10 to -1 dBFS (dB) | 70 (stretch 80) | 72.18 | 72.91 | 70.86 | 70.47 | model | model, extracted core |
-| SNDR at -3 dBFS (dB) | none | 70.46 | 71.62 | 68.89 | 68.80 | model | model, extracted core |
+| Peak SNDR in 1 kHz, tone near 100 Hz, -10 to -1 dBFS (dB) | 70 (stretch 80) | 72.18 | 72.91 | 70.86 | 70.47 | model | model, extracted core |
+| SNDR at -3 dBFS, tone near 100 Hz (dB) | none | 70.46 | 71.62 | 68.89 | 68.80 | model | model, extracted core |
 | HD2 and HD3 at the peak (dBc) | none | -89.3, -84.1 | -92.8, -81.9 | -84.3, -85.7 | -81.6, -83.7 | model | model, extracted core |
 | HD2 and HD3 at -3 dBFS (dBc) | none | -85.7, -88.5 | -89.0, -88.5 | -82.8, -87.7 | -81.9, -87.1 | model | model, extracted core |
 | Ideal loop's peak SQNR, every term off (dB) | none | 83.72 | 83.82 | 83.93 | 85.27 | model | model |
@@ -152,8 +152,9 @@ under $PDK_ROOT.
 | rst | digital input | high resets both integrators and holds the bit at 0 |
 | bitout | digital output | the bit, valid from the end of the gap after phase 2 until the next one |
 
-The system must hold rst high until 40 us after vdd reaches 1.08 V, so that the bias cell and both references are up
-before the loop starts.
+The system must hold rst high until 40 us after vdd reaches 1.08 V, so that the bias cell and vref are up before the
+loop starts. When cold, vcm settles more slowly and can still be a few percent low then. The 32 periods that are
+discarded cover it.
 
 ## How it works
 

@@ -53,7 +53,8 @@ reset state of the filter and must be discarded.
    (limit 20 us, schematic), and the reference generator then charges its decoupling.
 3. Release rst in phase 1 (clk high), at least 40 us after vdd passes 1.08 V. The benches release it a quarter
    period after a rising edge of clk. Hold the decimator's rst_n low until then as well.
-4. Discard the first 32 bits and the first three words.
+4. Discard the first 32 bits and the first three words. When cold, vcm settles more slowly than vref and can still
+   be a few percent low when rst is released; the 32 discarded periods cover it.
 
 ## Input range
 
@@ -91,9 +92,9 @@ rows that say so.
 | Model's ones-density, same input, reset and periods | none | 0.6211 | 0.6211 | 0.6211 | 0.6250 | model |
 | Density error, model against transistors | 0.01 | 0.0039 | 0.0039 | 0.0039 | 0.0000 | model, extracted |
 | Supply power during conversion (uW) | 8 at tt | 6.07 | 4.44 | 5.33 | 9.52 | extracted |
-| Peak SNDR in 1 kHz, tone from -10 to -1 dBFS (dB) | 70 | 72.18 | 72.91 | 70.86 | 70.47 | model |
-| Peak SNDR, stretch (dB) | 80, printed only | 72.18 | 72.91 | 70.86 | 70.47 | model |
-| SNDR at -3 dBFS (dB) | none | 70.46 | 71.62 | 68.89 | 68.80 | model |
+| Peak SNDR in 1 kHz, tone near 100 Hz, -10 to -1 dBFS (dB) | 70 | 72.18 | 72.91 | 70.86 | 70.47 | model |
+| Peak SNDR, stretch, tone near 100 Hz (dB) | 80, printed only | 72.18 | 72.91 | 70.86 | 70.47 | model |
+| SNDR at -3 dBFS, tone near 100 Hz (dB) | none | 70.46 | 71.62 | 68.89 | 68.80 | model |
 | HD2 and HD3 at the peak (dBc) | none | -89.3, -84.1 | -92.8, -81.9 | -84.3, -85.7 | -81.6, -83.7 | model |
 | HD2 and HD3 at -3 dBFS (dBc) | none | -85.7, -88.5 | -89.0, -88.5 | -82.8, -87.7 | -81.9, -87.1 | model |
 | Ideal loop's peak SQNR, every term off (dB) | none | 83.72 | 83.82 | 83.93 | 85.27 | model |
@@ -130,7 +131,9 @@ The decimator's rows have no corner, since they are RTL runs and a flow that tim
 The SNDR rows rest on one estimate. The OTAs' noise comes from .noise, because ngspice has no periodic noise
 analysis. The model also prints what each of its terms costs the peak SNDR. OTA noise costs 5.9 to 8.4 dB, and
 every other term less than 0.5 dB at every corner. The peak SNDR holds its 70 dB limit at every corner, with 0.47 dB
-to spare at ff_hot. The 80 dB stretch row is printed and not met.
+to spare at ff_hot. The 80 dB stretch row is printed and not met. These figures are for a tone near 100 Hz. A tone
+of a few hundred hertz overloads the loop at a lower amplitude, and its peak SNDR is lower, below 70 dB at ff_hot on
+the model.
 
 ![Model output spectrum at the worst corner](spectrum.png)
 
