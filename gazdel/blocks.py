@@ -416,6 +416,56 @@ def ota_noise(which, header, netlist, folder, supply):
             "cpu_s": cpu}
 
 
+# vref noise
+
+def own_reference_devices(names):
+    """Devices of the reference core and of the bias cell; the DAC switches' noise is the model's kT/C."""
+    return [name for name in names if name.startswith(("onoise_n.xcore.", "onoise_n.xbias."))]
+
+
+def vref_noise_figures(vectors):
+    """Density at vref from the reference core and the bias cell, and its integral over the whole grid."""
+    frequencies = vectors["frequency"]
+    totals = device_totals(vectors)
+    own = own_reference_devices(totals)
+    if not any(name.startswith("onoise_n.xcore.") for name in own):
+        raise ValueError("the vref noise run lists no device of the reference core")
+    everything = np.sum([vectors[name] for name in totals], axis=0)
+    if np.max(np.abs(everything / vectors["onoise_spectrum"] - 1)) > 1e-3:
+        raise ValueError("the devices' noise does not add up to the output noise")
+    density = np.sum([vectors[name] for name in own], axis=0)
+    total = integrate(frequencies, density, frequencies[-1])
+    tail = total - integrate(frequencies, density, frequencies[-1] / 10)
+    if tail > 0.01 * total:
+        raise ValueError(f"the last decade of the grid holds {tail / total:.1%} of vref's noise")
+    shares = {name: integrate(frequencies, vectors[name], NOISE_IN_BAND) for name in own}
+    return {"frequency": frequencies, "density": density, "sampled": total, "shares": shares}
+
+
+def vref_noise(header, netlist, folder, supply):
+    """vref's noise at the DAC in phase 2, from .noise on the reference core with both DAC loads (an estimate)."""
+    _say("vref noise: .noise at vref with both DAC loads in phase 2")
+    run, log, cpu = _run(folder, "vref_noise", deck_text("vref_noise.sp", header, netlist))
+    vectors = read_raw((run / "vref_noise.raw").read_text())
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in vectors:
+            raise ValueError(f"the vref noise run wrote no {name}")
+    figures = vref_noise_figures(vectors)
+    if figures["frequency"][0] > 1 or figures["frequency"][-1] <= NOISE_IN_BAND:
+        raise ValueError("the vref noise grid does not hold the signal band")
+    band = integrate(figures["frequency"], figures["density"], NOISE_IN_BAND)
+    _say(f"vref noise: from {figures['frequency'][0]:.0f} Hz to 1 kHz {math.sqrt(band) * 1e6:.2f} uV rms (estimate)")
+    _say(f"vref noise: to {figures['frequency'][-1] / 1e6:.0f} MHz {math.sqrt(figures['sampled']) * 1e6:.1f} uV rms "
+         "(estimate)")
+    ranked = sorted(figures["shares"].items(), key=lambda item: item[1], reverse=True)
+    for name, share in ranked[:4]:
+        _say(f"vref noise: {name.removeprefix('onoise_n.')} gives {share / band:.1%} of the band")
+    return {"vref_noise": {"frequency_hz": figures["frequency"].tolist(),
+                           "density_v2_per_hz": figures["density"].tolist(),
+                           "sampled_v2": figures["sampled"]},
+            "cpu_s": cpu}
+
+
 # OTA settling
 
 def timeline(periods, phase1, gap):

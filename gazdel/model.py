@@ -25,6 +25,7 @@ TERMS = (
     "comparator_offset",
     "integrator1_offset",
     "vref",
+    "vref_noise",
     "vcm",
 )
 
@@ -62,6 +63,14 @@ class Capacitors:
 
 
 @dataclass(frozen=True, eq=False)
+class Noise:
+    """A one-sided noise density from .noise and the variance that one sample a period carries (estimates)."""
+    frequency_hz: np.ndarray
+    density_v2_per_hz: np.ndarray
+    sampled_v2: float
+
+
+@dataclass(frozen=True, eq=False)
 class Ota:
     """One OTA in its integrator. A gain_db of None stands for infinite gain at every output."""
     output_v: np.ndarray
@@ -69,9 +78,7 @@ class Ota:
     slew_v_per_s: float
     tau_phase1_s: float
     tau_phase2_s: float
-    noise_frequency_hz: np.ndarray
-    noise_input_v2_per_hz: np.ndarray
-    noise_sampled_v2: float
+    noise: Noise
 
 
 @dataclass(frozen=True, eq=False)
@@ -97,20 +104,20 @@ class Parameters:
     comparator_offset_v: float
     integrator1_offset_v: float
     reference: Reference
+    vref_noise: Noise
 
 
 def ideal_parameters():
     """The ideal loop: exact ratios, infinite gain, instant settling, no noise, no offset, ideal references."""
     unit = 116.7e-15
+    quiet = Noise(frequency_hz=np.array([1.0, 1e9]), density_v2_per_hz=np.zeros(2), sampled_v2=0.0)
     silent = Ota(
         output_v=None,
         gain_db=None,
         slew_v_per_s=math.inf,
         tau_phase1_s=0.0,
         tau_phase2_s=0.0,
-        noise_frequency_hz=np.array([1.0, 1e9]),
-        noise_input_v2_per_hz=np.zeros(2),
-        noise_sampled_v2=0.0,
+        noise=quiet,
     )
     single = np.array([MID_INPUT])
     return Parameters(
@@ -133,6 +140,7 @@ def ideal_parameters():
             vcm_phase1_zero_v=np.full(1, VCM),
             vcm_phase1_one_v=np.full(1, VCM),
         ),
+        vref_noise=quiet,
     )
 
 
@@ -201,6 +209,10 @@ def load_parameters(source):
         vcm_phase1_one_v=_list(section, "reference.", "vcm_phase1_one_v", vin.size, *level),
     )
 
+    # Read vref's noise at the DAC
+    vref_noise = _read_noise(_section(data, "vref_noise"), "vref_noise.", "frequency_hz", "density_v2_per_hz",
+                             "sampled_v2", clock.frequency_hz)
+
     return Parameters(
         corner=corner,
         temperature_c=temperature,
@@ -209,6 +221,7 @@ def load_parameters(source):
         ota1=ota1,
         ota2=ota2,
         reference=reference,
+        vref_noise=vref_noise,
         **offsets,
     )
 
@@ -267,6 +280,26 @@ def _ascending(values, name):
         raise ValueError(f"{name}: must rise strictly")
 
 
+def _read_noise(section, prefix, frequency_key, density_key, sampled_key, frequency_hz):
+    frequency = _list(section, prefix, frequency_key, None, _positive, "positive")
+    if frequency.size < 2:
+        raise ValueError(f"{prefix}{frequency_key}: needs at least 2 points")
+    _ascending(frequency, f"{prefix}{frequency_key}")
+    if frequency[0] > 1 or frequency[-1] <= frequency_hz / 2:
+        raise ValueError(f"{prefix}{frequency_key}: must run from 1 Hz or below to beyond fs/2")
+    noise = Noise(
+        frequency_hz=frequency,
+        density_v2_per_hz=_list(section, prefix, density_key, frequency.size, _positive, "positive"),
+        sampled_v2=_number(section, prefix, sampled_key, _positive, "positive"),
+    )
+    inband = inband_noise(noise, frequency_hz / 2)
+    if inband > noise.sampled_v2:
+        raise ValueError(
+            f"{prefix}{sampled_key}: {noise.sampled_v2:.3g} V^2 is below the {inband:.3g} V^2 that "
+            f"{prefix}{density_key} holds below fs/2")
+    return noise
+
+
 def _read_ota(data, name, frequency_hz):
     section = _section(data, name)
     prefix = f"{name}."
@@ -274,29 +307,15 @@ def _read_ota(data, name, frequency_hz):
     if output.size < 5:
         raise ValueError(f"{prefix}output_v: needs at least 5 points, got {output.size}")
     _ascending(output, f"{prefix}output_v")
-    frequency = _list(section, prefix, "noise_frequency_hz", None, _positive, "positive")
-    if frequency.size < 2:
-        raise ValueError(f"{prefix}noise_frequency_hz: needs at least 2 points")
-    _ascending(frequency, f"{prefix}noise_frequency_hz")
-    if frequency[0] > 1 or frequency[-1] <= frequency_hz / 2:
-        raise ValueError(f"{prefix}noise_frequency_hz: must run from 1 Hz or below to beyond fs/2")
-
-    ota = Ota(
+    return Ota(
         output_v=output,
         gain_db=_list(section, prefix, "gain_db", output.size, lambda v: True, "finite"),
         slew_v_per_s=_number(section, prefix, "slew_v_per_s", _positive, "positive"),
         tau_phase1_s=_number(section, prefix, "tau_phase1_s", _positive, "positive"),
         tau_phase2_s=_number(section, prefix, "tau_phase2_s", _positive, "positive"),
-        noise_frequency_hz=frequency,
-        noise_input_v2_per_hz=_list(section, prefix, "noise_input_v2_per_hz", frequency.size, _positive, "positive"),
-        noise_sampled_v2=_number(section, prefix, "noise_sampled_v2", _positive, "positive"),
+        noise=_read_noise(section, prefix, "noise_frequency_hz", "noise_input_v2_per_hz", "noise_sampled_v2",
+                          frequency_hz),
     )
-    inband = inband_noise(ota, frequency_hz / 2)
-    if inband > ota.noise_sampled_v2:
-        raise ValueError(
-            f"{prefix}noise_sampled_v2: {ota.noise_sampled_v2:.3g} V^2 is below the {inband:.3g} V^2 that "
-            f"{prefix}noise_input_v2_per_hz holds below fs/2")
-    return ota
 
 
 # Terms
@@ -393,31 +412,30 @@ def settling_error(step, slew, tau, duration):
     return np.copysign(error, step)
 
 
-# OTA noise
+# Noise from .noise
 
-def _density(ota, frequency):
-    """Measured input noise density at the given frequencies, interpolated on log scales."""
-    frequency = np.maximum(frequency, ota.noise_frequency_hz[0])
-    return np.exp(np.interp(
-        np.log(frequency), np.log(ota.noise_frequency_hz), np.log(ota.noise_input_v2_per_hz)))
+def _density(noise, frequency):
+    """Measured density at the given frequencies, interpolated on log scales."""
+    frequency = np.maximum(frequency, noise.frequency_hz[0])
+    return np.exp(np.interp(np.log(frequency), np.log(noise.frequency_hz), np.log(noise.density_v2_per_hz)))
 
 
-def inband_noise(ota, upper_hz, lower_hz=0.0):
-    """Integral of the measured input density from lower_hz to upper_hz, flat below its first frequency."""
-    first = ota.noise_frequency_hz[0]
+def inband_noise(noise, upper_hz, lower_hz=0.0):
+    """Integral of the measured density from lower_hz to upper_hz, flat below its first frequency."""
+    first = noise.frequency_hz[0]
     total = 0.0
     if lower_hz < first:
-        total += (min(upper_hz, first) - lower_hz) * float(_density(ota, first))
+        total += (min(upper_hz, first) - lower_hz) * float(_density(noise, first))
     start = max(lower_hz, first)
     if upper_hz > start:
         grid = np.geomspace(start, upper_hz, 4001)
-        values = _density(ota, grid)
+        values = _density(noise, grid)
         total += float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
     return total
 
 
-def _bin_powers(ota, frequency_hz, periods):
-    """The measured input density integrated over each bin of a run's spectrum, from DC to fs/2.
+def _bin_powers(noise, frequency_hz, periods):
+    """The measured density integrated over each bin of a run's spectrum, from DC to fs/2.
 
     The DC bin holds what lies between the first measured frequency and half a bin, which a finite run sees as a
     slow drift; noise below the first measured frequency is left out.
@@ -425,39 +443,39 @@ def _bin_powers(ota, frequency_hz, periods):
     width = frequency_hz / periods
     bins = np.fft.rfftfreq(periods, 1 / frequency_hz)
     edges = np.concatenate((np.maximum(bins - width / 2, 0.0), [frequency_hz / 2]))
-    first = ota.noise_frequency_hz[0]
+    first = noise.frequency_hz[0]
     grid = np.geomspace(first, frequency_hz / 2, 20001)
-    values = _density(ota, grid)
+    values = _density(noise, grid)
     cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
     return np.diff(np.interp(edges, grid, cumulative, left=0.0))
 
 
-def noise_floor(ota, frequency_hz, periods):
-    """One-sided density of the white floor that carries the part of noise_sampled_v2 above fs/2."""
-    shaped = float(np.sum(_bin_powers(ota, frequency_hz, periods)))
-    floor = 2 * (ota.noise_sampled_v2 - shaped) / frequency_hz
+def noise_floor(noise, frequency_hz, periods):
+    """One-sided density of the white floor that carries the part of sampled_v2 above fs/2."""
+    shaped = float(np.sum(_bin_powers(noise, frequency_hz, periods)))
+    floor = 2 * (noise.sampled_v2 - shaped) / frequency_hz
     if floor < 0:
         raise ValueError(
-            f"the OTA's density holds {shaped:.3g} V^2 below fs/2, more than noise_sampled_v2 of "
-            f"{ota.noise_sampled_v2:.3g} V^2")
+            f"the density holds {shaped:.3g} V^2 below fs/2, more than the sampled variance of "
+            f"{noise.sampled_v2:.3g} V^2")
     return floor
 
 
-def ota_noise(ota, frequency_hz, rows, periods, generator):
-    """Input-referred OTA noise, one value a period in each row (an estimate from .noise).
+def noise_sequence(noise, frequency_hz, rows, periods, generator):
+    """One noise sample a period in each row (an estimate from .noise).
 
     Its spectrum is the measured density below fs/2, integrated bin by bin, plus a white floor, made by shaping
-    seeded Gaussian noise in the frequency domain, so that its variance is noise_sampled_v2.
+    seeded Gaussian noise in the frequency domain, so that its variance is sampled_v2.
     """
-    if ota.noise_sampled_v2 == 0:
+    if noise.sampled_v2 == 0:
         return np.zeros((rows, periods))
     width = frequency_hz / periods
-    powers = _bin_powers(ota, frequency_hz, periods)
+    powers = _bin_powers(noise, frequency_hz, periods)
     weights = np.full(powers.size, 2.0)
     weights[0] = 1.0
     if periods % 2 == 0:
         weights[-1] = 1.0
-    density = 2 * powers / (weights * width) + noise_floor(ota, frequency_hz, periods)
+    density = 2 * powers / (weights * width) + noise_floor(noise, frequency_hz, periods)
     white = generator.standard_normal((rows, periods))
     return np.fft.irfft(np.fft.rfft(white, axis=1) * np.sqrt(density * frequency_hz / 2), n=periods, axis=1)
 
@@ -509,7 +527,7 @@ def simulate(parameters, vin, periods, seed=1, terms="all", row_terms=None):
     clock = parameters.clock
     ota1, ota2 = parameters.ota1, parameters.ota2
     reference = parameters.reference
-    generators = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(4)]
+    generators = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(5)]
     shape = (periods, rows)
     signal = np.ascontiguousarray(vin.T)
 
@@ -532,8 +550,16 @@ def simulate(parameters, vin, periods, seed=1, terms="all", row_terms=None):
         input1 += on["ktc_noise"] * math.sqrt(kt / caps.c1) * generators[0].standard_normal((2,) + shape).sum(axis=0)
         noise2 += on["ktc_noise"] * math.sqrt(kt / caps.c3) * generators[1].standard_normal((2,) + shape).sum(axis=0)
     if on["ota_noise"].any():
-        input1 += on["ota_noise"] * ota_noise(ota1, clock.frequency_hz, rows, periods, generators[2]).T
-        noise2 += on["ota_noise"] * ota_noise(ota2, clock.frequency_hz, rows, periods, generators[3]).T
+        input1 += on["ota_noise"] * noise_sequence(ota1.noise, clock.frequency_hz, rows, periods, generators[2]).T
+        noise2 += on["ota_noise"] * noise_sequence(ota2.noise, clock.frequency_hz, rows, periods, generators[3]).T
+
+    # Draw vref's noise, which a one carries into both integrators in phase 2
+    # The second integrator's phase-1 sample of vref/2 is taken without it, because the first integrator's gain
+    # divides that input in the band.
+    vref_noise = np.zeros(shape)
+    if on["vref_noise"].any():
+        vref_noise = on["vref_noise"] * noise_sequence(parameters.vref_noise, clock.frequency_hz, rows, periods,
+                                                       generators[4]).T
 
     offset1 = on["integrator1_offset"] * parameters.integrator1_offset_v
     comparator_offset = on["comparator_offset"] * parameters.comparator_offset_v
@@ -584,7 +610,7 @@ def simulate(parameters, vin, periods, seed=1, terms="all", row_terms=None):
         # C2 x1[n+1] = C2 x1[n] + C1 (vin[n] - vdac[n]) + C1 (vg1[n+1] - vcm1[n]) + (C2 + Cvg1)(vg1[n+1] - vg1[n]),
         # with the vg1[n+1] terms gathered. The first pass starts from vg1 moved by vcm, and each further one
         # takes vg1[n+1] from the last x1[n+1]. The error shrinks by about 1.15/A1 a pass.
-        vdac = q * vref_one[n]
+        vdac = q * (vref_one[n] + vref_noise[n])
         known1 = (c2 * x1 + sampled1[n] - c1 * (vdac + vcm1) - (c2 + cvg1) * vg1) / c2
         vg1_next = vg1 + (vcm2 - vcm2_before)
         x1_next = known1 + (c1 + c2 + cvg1) / c2 * vg1_next

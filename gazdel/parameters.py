@@ -18,7 +18,8 @@ def _merge(parameters, result, block):
             if clash:
                 raise RuntimeError(f"{block} gives {key}.{sorted(clash)[0]} a second time")
             section.update(value)
-        elif key in ("capacitors_f", "clock", "reference", "comparator_offset_v", "integrator1_offset_v"):
+        elif key in ("capacitors_f", "clock", "reference", "vref_noise", "comparator_offset_v",
+                     "integrator1_offset_v"):
             if key in parameters:
                 raise RuntimeError(f"{block} gives {key} a second time")
             parameters[key] = value
@@ -51,10 +52,11 @@ def measure(header, netlist, folder, supply, temperature, corner, inputs, report
     for which in OTAS:
         run(which, blocks.ota, which, header, netlist, folder / which, supply, clock)
 
-    # Run the first integrator's offset, the comparator and the reference core
+    # Run the first integrator's offset, the comparator, the reference core and vref's noise
     run("integrator1_offset", blocks.integrator1_offset, header, netlist, folder / "integrator1_offset", supply)
     run("comparator", reference.comparator_threshold, header, netlist, folder / "comparator", supply)
     run("reference", reference.reference_block, header, netlist, folder / "reference", supply, inputs)
+    run("vref_noise", blocks.vref_noise, header, netlist, folder / "vref_noise", supply)
 
     # Check the whole file as the model reads it
     model.load_parameters(parameters)

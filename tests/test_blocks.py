@@ -196,6 +196,54 @@ def test_noise_figures_refuse_devices_that_do_not_add_up():
         blocks.noise_figures(vectors)
 
 
+def reference_vectors(frequencies, pole=1e6):
+    """A flicker device of the reference core, a bias device and a DAC switch, all behind one pole."""
+    rolloff = 1 / (1 + (frequencies / pole) ** 2)
+    core = 1e-10 / frequencies * rolloff
+    bias = 1e-16 * rolloff
+    switch = 4e-15 * rolloff
+    return {
+        "frequency": frequencies,
+        "onoise_spectrum": core + bias + switch,
+        "onoise_n.xcore.xgenerator.xm7.nsg13_lv_pmos": core,
+        "onoise_n.xcore.xgenerator.xm7.nsg13_lv_pmos_flicker": core,
+        "onoise_n.xbias.xm1.nsg13_lv_nmos": bias,
+        "onoise_n.xfirst.xdac1.xm1.nsg13_lv_nmos": switch,
+    }
+
+
+def test_vref_noise_keeps_the_core_and_the_bias_and_leaves_the_switch_out():
+    print("1/f core noise and a white bias device behind a 1 MHz pole, integrated to 1 GHz")
+    frequencies = np.logspace(0, 9, 181)
+    figures = blocks.vref_noise_figures(reference_vectors(frequencies))
+    assert np.allclose(figures["density"], 1e-10 / frequencies / (1 + (frequencies / 1e6) ** 2)
+                       + 1e-16 / (1 + (frequencies / 1e6) ** 2))
+    expected = 1e-10 * (math.log(1e9) - 0.5 * math.log(1 + 1e6)) + 1e-16 * 1e6 * math.atan(1e3)
+    print(f"sampled {figures['sampled']:.4e} against {expected:.4e} V^2")
+    assert figures["sampled"] == pytest.approx(expected, rel=0.02)
+    core = figures["shares"]["onoise_n.xcore.xgenerator.xm7.nsg13_lv_pmos"]
+    assert core == pytest.approx(1e-10 * math.log(1e3), rel=0.02)
+    assert "onoise_n.xfirst.xdac1.xm1.nsg13_lv_nmos" not in figures["shares"]
+
+
+def test_vref_noise_refuses_a_run_without_the_core_a_lost_device_or_an_open_top():
+    print("no core device, devices that miss the output noise, and noise still flat at 1 GHz")
+    frequencies = np.logspace(0, 9, 181)
+    vectors = reference_vectors(frequencies)
+    for name in [name for name in vectors if ".xcore." in name]:
+        del vectors[name]
+    vectors["onoise_spectrum"] = vectors["onoise_n.xbias.xm1.nsg13_lv_nmos"] + vectors[
+        "onoise_n.xfirst.xdac1.xm1.nsg13_lv_nmos"]
+    with pytest.raises(ValueError, match="no device of the reference core"):
+        blocks.vref_noise_figures(vectors)
+    vectors = reference_vectors(frequencies)
+    del vectors["onoise_n.xbias.xm1.nsg13_lv_nmos"]
+    with pytest.raises(ValueError, match="add up"):
+        blocks.vref_noise_figures(vectors)
+    with pytest.raises(ValueError, match="last decade"):
+        blocks.vref_noise_figures(reference_vectors(frequencies, pole=1e10))
+
+
 def test_rhigh_thermal_ratio_reads_one_for_4ktr_and_two_for_double():
     print("rhigh of 3.6 MOhm behind 1 GOhm at 27 C")
     resistance, series, temperature = 3.6e6, 1e9, 27.0

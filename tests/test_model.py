@@ -302,10 +302,10 @@ def test_usable_range_of_the_example():
     assert 0 < result.low_v < 0.1 and 0.7 < result.high_v < 0.8
 
 
-# OTA noise
+# Noise from .noise
 
-def noise_rows(ota, rows=16, periods=2 ** 16):
-    return model.ota_noise(ota, 256e3, rows, periods, np.random.default_rng(11))
+def noise_rows(noise, rows=16, periods=2 ** 16):
+    return model.noise_sequence(noise, 256e3, rows, periods, np.random.default_rng(11))
 
 
 def inband_power(sequence, band_hz, rate=256e3):
@@ -317,25 +317,24 @@ def inband_power(sequence, band_hz, rate=256e3):
 
 def test_noise_sequence_carries_the_sampled_variance():
     print("OTA1 of the example: variance against noise_sampled_v2, in-band power against density and floor")
-    ota = model.load_parameters(EXAMPLE).ota1
-    sequence = noise_rows(ota)
-    floor = model.noise_floor(ota, 256e3, 2 ** 16)
-    expected = model.inband_noise(ota, 1000) + floor * 1000
-    print(f"variance {sequence.var():.3e} against {ota.noise_sampled_v2:.3e} V^2, in-band "
+    noise = model.load_parameters(EXAMPLE).ota1.noise
+    sequence = noise_rows(noise)
+    floor = model.noise_floor(noise, 256e3, 2 ** 16)
+    expected = model.inband_noise(noise, 1000) + floor * 1000
+    print(f"variance {sequence.var():.3e} against {noise.sampled_v2:.3e} V^2, in-band "
           f"{inband_power(sequence, 1000):.3e} against {expected:.3e} V^2")
-    assert sequence.var() == pytest.approx(ota.noise_sampled_v2, rel=0.05)
+    assert sequence.var() == pytest.approx(noise.sampled_v2, rel=0.05)
     assert inband_power(sequence, 1000) == pytest.approx(expected, rel=0.10)
 
 
 def test_noise_sequence_follows_a_steep_density():
     print("a density 1e4 times higher below 2 kHz than above 8 kHz keeps its shape in the sequence")
     frequency = np.array([0.5, 2e3, 8e3, 1e7])
-    ota = dataclasses.replace(
-        model.ideal_parameters().ota1, noise_frequency_hz=frequency,
-        noise_input_v2_per_hz=np.array([1e-12, 1e-12, 1e-16, 1e-16]), noise_sampled_v2=3e-9)
-    sequence = noise_rows(ota)
-    floor = model.noise_floor(ota, 256e3, 2 ** 16)
-    expected = model.inband_noise(ota, 1000) + floor * 1000
+    noise = model.Noise(frequency_hz=frequency, density_v2_per_hz=np.array([1e-12, 1e-12, 1e-16, 1e-16]),
+                        sampled_v2=3e-9)
+    sequence = noise_rows(noise)
+    floor = model.noise_floor(noise, 256e3, 2 ** 16)
+    expected = model.inband_noise(noise, 1000) + floor * 1000
     print(f"in-band {inband_power(sequence, 1000):.3e} against {expected:.3e} V^2, floor share {floor * 1000:.1e}")
     assert floor * 1000 < 0.2 * expected
     assert inband_power(sequence, 1000) == pytest.approx(expected, rel=0.10)
@@ -348,6 +347,21 @@ def test_noise_terms_repeat_with_the_seed():
     first = model.simulate(parameters, 0.4, 300, seed=4)[0]
     assert np.array_equal(first, model.simulate(parameters, 0.4, 300, seed=4)[0])
     assert not np.array_equal(first, model.simulate(parameters, 0.4, 300, seed=5)[0])
+
+
+def test_vref_noise_reaches_the_input_through_the_ones():
+    print("white vref noise of 2.26 mV rms alone, -6 dBFS tone: a one carries it, so the band holds half its density")
+    # The density stands 20 dB above the loop's own quantisation noise at -6 dBFS
+    variance = 5.12e-6
+    density = 2 * variance / 256e3
+    parameters = dataclasses.replace(model.ideal_parameters(), vref_noise=model.Noise(
+        frequency_hz=np.array([1.0, 1e9]), density_v2_per_hz=np.full(2, density), sampled_v2=variance))
+    result = model.sndr(parameters, [-6], terms={"vref_noise"})[0]
+    noise = result.noise_power * 0.8 ** 2
+    expected = 0.5 * density * model.BAND_HZ
+    print(f"{noise:.3e} against {expected:.3e} V^2")
+    assert noise == pytest.approx(expected, rel=0.15)
+    assert model.sndr(parameters, [-6], terms="none")[0].noise_power * 0.8 ** 2 < 0.1 * expected
 
 
 def test_ktc_noise_has_its_in_band_power():
@@ -420,6 +434,9 @@ def broken(change):
                                       noise_input_v2_per_hz=data["ota2"]["noise_input_v2_per_hz"][:21]),
      "ota2.noise_frequency_hz"),
     (lambda data: data["reference"].update(vin_v=[0.05, 0.5, 0.75, 0.8]), "reference.vin_v"),
+    (lambda data: data.pop("vref_noise"), "vref_noise"),
+    (lambda data: data["vref_noise"].update(sampled_v2=1e-12), "vref_noise.sampled_v2"),
+    (lambda data: data["vref_noise"]["density_v2_per_hz"].pop(), "vref_noise.density_v2_per_hz"),
     (lambda data: data.update(integrator1_offset_v=0.5), "integrator1_offset_v"),
     (lambda data: data["clock"].update(phase1_s=2e-6, phase2_s=2e-6), "clock.phase1_s"),
 ])
