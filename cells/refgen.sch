@@ -20,12 +20,12 @@ C {lab_pin.sym} -100 -730 0 1 {name=l2 lab=ib}
 C {lab_pin.sym} -100 -670 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -100 -700 0 1 {name=l4 lab=vss}
 T {L=2u: terminates ib at 0.2 to 0.3 V} -50 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -540 0 0 {name=M2 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -540 0 0 {name=M2 l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -540 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} -100 -570 0 1 {name=l6 lab=tailr}
 C {lab_pin.sym} -100 -510 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -100 -540 0 1 {name=l8 lab=vss}
-T {three times M1: vref amplifier tail, keeps the gp pole high} -50 -550 0 0 0.2 0.2 {}
+T {two 3u fingers: 0.96 uA at tt, as narrow M1 has the higher threshold; keeps the dr1 pole high} -50 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 -380 0 0 {name=M3 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -380 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} -100 -410 0 1 {name=l10 lab=tailc}
@@ -45,13 +45,13 @@ C {lab_pin.sym} 620 -570 0 1 {name=l18 lab=gp}
 C {lab_pin.sym} 620 -510 0 1 {name=l19 lab=tailr}
 C {lab_pin.sym} 620 -540 0 1 {name=l20 lab=vss}
 T {matched to M4} 670 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -380 0 0 {name=M6 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -380 0 0 {name=M6 l=2u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -380 0 0 {name=l21 lab=dr1}
 C {lab_pin.sym} 620 -410 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 620 -350 0 1 {name=l23 lab=dr1}
 C {lab_pin.sym} 620 -380 0 1 {name=l24 lab=vdd}
-T {3u/1u: 1.3 mV sigma, same L as the pass device} 670 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -220 0 0 {name=M7 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12u/2u in four fingers: its gate area sets vref flicker, 0.5 mV sigma} 670 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -220 0 0 {name=M7 l=2u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -220 0 0 {name=l25 lab=dr1}
 C {lab_pin.sym} 620 -250 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 620 -190 0 1 {name=l27 lab=gp}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 580 -60 0 0 {name=l29 lab=gp}
 C {lab_pin.sym} 620 -90 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 620 -30 0 1 {name=l31 lab=vref}
 C {lab_pin.sym} 620 -60 0 1 {name=l32 lab=vdd}
-T {same as M6 at the divider current, so gp rests at the diode voltage} 670 -70 0 0 0.2 0.2 {}
+T {3u/1u at the divider current: gp rests within 14 mV of dr1} 670 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 140 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 110 0 1 {name=l33 lab=vref}
 C {lab_pin.sym} 600 170 0 1 {name=l34 lab=vss}

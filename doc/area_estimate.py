@@ -9,7 +9,7 @@ NETLISTS = [*sorted((ROOT / "build" / "cells").glob("*.spice")), ROOT / "spice" 
             ROOT / "spice" / "integrator2.spice", ROOT / "spice" / "refcore.spice"]
 BLOCKS = ["bias", "clkgen", "dac", "integrator1", "integrator2"]
 CHECK = "refcore"
-DRAWN_CHECK_UM2 = 49003
+DRAWN_CHECK_UM2 = 49437
 PASSIVE_FACTOR = 1.62
 GATE_FACTOR = 5.0
 PASSIVES = {"cap_cmim", "rhigh"}

@@ -129,6 +129,11 @@ which test or run covers the case, and says so plainly where nothing covers it y
      - minor for the circuit, serious for the plan's target
      - The model bench measures OTA1's and OTA2's DC gain on a 25 mV grid from 0.25 to 0.85 V in their own phase-2 networks with the bias cell, checked against .ac at three points, and the model applies it period by period through the charge balance on the virtual ground; the bench prints HD3 beside HD2.
      - model bench at every corner (ota1_gain_*_db, cost_ota_gain_db, hd3_peak_dbc) and the sndr_peak row. In the .ci/run of commit a2826cc on 2026-12-25 OTA1's gain falls by 1.2, 1.6, 2.2 and 3.3 dB from 0.35 to 0.75 V at tt, ss_cold, ss_hot and ff_hot, the gain term costs -0.68, -0.62, -0.71 and -0.47 dB (spread 0.36 to 0.41 dB), HD3 at -1 dBFS is -84.1, -81.9, -85.7 and -83.7 dBc, and the ota1_gain design target is dropped.
+   * - R10
+     - The model left out vref's noise, which puts ff_hot's peak SNDR at 69.82 dB.
+     - serious
+     - Buffer mirror 12 by 2 um at twice the current (the note on the reference buffer's flicker noise).
+     - model bench, vref_noise and sndr_peak rows.
    * - Dummies
      - The row dummies at the ends of the vcm follower's and the reference buffer's input pairs have their gates on the tails (tailc, tailr), and the end dummies of the follower's pMOS mirror and output rows sit on dc2 and ga, the node that sets the vcm residue.
      - minor

@@ -12,7 +12,6 @@ from gazdel.clocking import PERIOD, run_ngspice
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "reference"
 INPUTS = (0.05, 0.5, 0.75)
-VCM = 0.55
 
 # Moves run: clock, reset and bit timing as in the refgen bench
 CLOCK_START = 0.5e-6
@@ -31,12 +30,16 @@ DECISION_START = 20e-9
 # With a 125 ns step ngspice stopped on a time step too small at a clock edge in 1 or 2 of 9 runs at ss_cold,
 # each with the bandgap tap moved by under 2 uV. With 20 ns none of 18 such runs stopped.
 DECISION_STEP = 20e-9
+# With the reference buffer's larger mirror and tail the Sparse solver stopped on a time step too small at ss_hot,
+# 20.5 us into the run; KLU ran it through, as it does the first integrator's offset run.
+THRESHOLD_OPTIONS = ".option klu"
 STEP_DELAY = 10e-9
 STEP_EDGE = 2e-9
 INPUT_LEAD = 5e-9
-# The threshold lay 0.3 to 2 mV above vcm at the four corners; one outside the staircase fails the run
-STAIRCASE_LOW = VCM - 0.5e-3
-STAIRCASE_HIGH = VCM + 2.5e-3
+# Steps of x2 above the run's own vcm; the threshold lay 0.6 to 1.3 mV above vcm at the four corners, and one
+# outside the staircase fails the run
+STAIRCASE_LOW = -0.5e-3
+STAIRCASE_HIGH = 2.5e-3
 STAIRCASE_STEP = 0.1e-3
 THRESHOLD_COLUMNS = ["time", "v(clk)", "v(q)", "v(qb)", "v(x2)", "v(vcm)"]
 
@@ -87,15 +90,15 @@ def _replace(body, pattern, line, what):
     return body
 
 
-def deck_text(template, header, netlist, reltol, markers, settings):
-    """A deck from its template: header, tolerance and netlist first, then the body with its lines set."""
+def deck_text(template, header, netlist, reltol, markers, settings, options=""):
+    """A deck from its template: header, tolerance, options and netlist first, then the body with its lines set."""
     title, body = template.split("\n", 1)
     body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
     for pattern, line, what in settings:
         body = _replace(body, pattern, line, what)
     body = _replace(body, r"^\.end\s*$", markers, ".end")
     tolerance = f".option reltol={reltol:g}" if reltol else "* reltol as configured"
-    return f"{title}\n.include {header}\n{tolerance}\n.include {netlist}\n{body}\n.end\n"
+    return f"{title}\n.include {header}\n{tolerance}\n{options}\n.include {netlist}\n{body}\n.end\n"
 
 
 def falling_crossings(times, values, level):
@@ -319,7 +322,8 @@ def staircase(low=STAIRCASE_LOW, high=STAIRCASE_HIGH, step=STAIRCASE_STEP):
 
 
 def staircase_source(levels, period=DECISION_PERIOD, start=DECISION_START):
-    """A PWL source, vx2 on node x2_source, holding levels[k] for the decision at start + k period.
+    """A PWL source, vx2 from node level (vcm's filtered level) to x2_source, holding levels[k] above it for the
+    decision at start + k period.
 
     Each level is set STEP_DELAY after the clock falls before its decision, as the comparator starts its reset.
     """
@@ -327,7 +331,7 @@ def staircase_source(levels, period=DECISION_PERIOD, start=DECISION_START):
     for index in range(1, len(levels)):
         moment = start + index * period - period / 2 + STEP_DELAY
         points.append(f"{moment:.9g} {levels[index - 1]:.7f} {moment + STEP_EDGE:.9g} {levels[index]:.7f}")
-    return "vx2 x2_source 0 pwl(" + "\n+ ".join(points) + ")\n"
+    return "vx2 x2_source level pwl(" + "\n+ ".join(points) + ")\n"
 
 
 def decisions(columns, supply, count, period=DECISION_PERIOD, start=DECISION_START):
@@ -410,9 +414,10 @@ def comparator_threshold(header, netlist, folder, supply, reltol=None):
         (r"^tran .*$", f"tran 1n {stop:.9g} 0 {DECISION_STEP:.6g}", "tran"),
     ]
     deck = folder / "threshold.sp"
-    deck.write_text(deck_text((DECKS / "threshold.sp").read_text(), header, netlist, reltol, "", settings))
-    print(f"reference: comparator threshold from {len(levels)} decisions, x2 from {levels[0] * 1e3:.1f} to "
-          f"{max(levels) * 1e3:.1f} mV and back in {STAIRCASE_STEP * 1e3:.1f} mV steps", flush=True)
+    deck.write_text(deck_text((DECKS / "threshold.sp").read_text(), header, netlist, reltol, "", settings,
+                              THRESHOLD_OPTIONS))
+    print(f"reference: comparator threshold from {len(levels)} decisions, x2 from vcm {levels[0] * 1e3:+.1f} to "
+          f"{max(levels) * 1e3:+.1f} mV and back in {STAIRCASE_STEP * 1e3:.1f} mV steps", flush=True)
     _, cpu = run_ngspice(deck, folder)
 
     # Read each decision and where the staircase changed it

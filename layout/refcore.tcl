@@ -549,9 +549,9 @@ proc refgen_buffer {} {
     set top [expr {$refgen_ptop + 0.16}]
 
     # Place the tail mirror: M1 between the halves of M2, sharing one centroid
-    nmos M2a 0 0 1.5 2 1 {bottom left}
+    nmos M2a 0 0 3 2 1 {bottom left}
     nmos M1 [expr {[edge M2a right] + 0.6}] 0 1 2 1 {bottom left}
-    nmos M2b [expr {[edge M1 right] + 0.6}] 0 1.5 2 1 {bottom left}
+    nmos M2b [expr {[edge M1 right] + 0.6}] 0 3 2 1 {bottom left}
 
     # Place the follower's tail and sink beside M2b, so that they mirror M1 closely
     follower_bias [expr {[edge M2b right] + 0.6}]
@@ -559,7 +559,7 @@ proc refgen_buffer {} {
     # Place the input pair (dummy, fbref, vrefin, vrefin, fbref, dummy, two fingers
     # each), its mirror above it in the same order, and the pass device
     nmos buffer_input [expr {[edge follower_bias right] + 0.6}] 0 2 2 10 {bottom left}
-    pmos buffer_load [tx buffer_input d5] $refgen_ptop 0.75 1 10
+    pmos buffer_load [tx buffer_input d5] $refgen_ptop 3 2 10
     pmos M8 [expr {[edge buffer_load right] + 0.6}] $refgen_ptop 3 1 1 {top left}
 
     # Tie the sources
@@ -607,7 +607,8 @@ proc refgen_buffer {} {
     track [ch RX 1] {{t buffer_input g1} {t buffer_input g2} {t buffer_input g7} {t buffer_input g8} {r $vref}}
     track [ch RY 2] {{t M8 D} {r $vref}}
     riser $vref [ch RX 1] $drop_level
-    return [dict create ib $ib vrefin $vrefin vref $vref right [edge buffer_input right] load [edge buffer_load left]]
+    set right [expr {max([edge buffer_input right], [edge M8 right])}]
+    return [dict create ib $ib vrefin $vrefin vref $vref right $right load [edge buffer_load left]]
 }
 
 # Divider from vref: R1 to R16 with the vcm tap between R5 and R6, then the tap

@@ -15,8 +15,14 @@ xspare_first ib_first ib_first 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xspare_second ib_second ib_second 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
 * x2 staircase through 20k, with C5 as load
-* Each step moves x2 as the comparator starts its reset, as the second integrator's output moves in phase 2.
-vx2 x2_source 0 pwl(0 0.55 1 0.55)
+* The steps ride on vcm's own level through a 10 us filter, so that they straddle the threshold wherever vcm
+* lies, and the comparator's kicks on vcm do not reach x2. Each step moves x2 as the comparator starts its reset, as
+* the second integrator's output moves in phase 2.
+esense vcm_sense 0 vcm 0 1
+rlevel vcm_sense vcm_level 1meg
+clevel vcm_level 0 10p
+elevel level 0 vcm_level 0 1
+vx2 x2_source level pwl(0 0 1 0)
 xrx2 x2_source x2 0 rhigh w=0.5u l=6.66u m=1 b=0
 xcx2 x2 0 cap_cmim w=18.2u l=18.2u
 

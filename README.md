@@ -248,7 +248,7 @@ capacitance, and its reference levels at tt.
 | ota_loop | gazdel | each OTA in both of its phase networks with the real capacitors and switches, loop broken at the output by Tian's method |
 | refgen_loop | gazdel | the vref buffer and the vcm follower, each loop broken between its output and its feedback port |
 | refgen | gazdel | the extracted refcore under the switched-capacitor load of both integrators, clocked by the clock generator and driven through the DAC logic from the ideal loop's bits, 12 fixed-seed mismatch samples a corner; like convert, it places step breakpoints at the clock generator's own edges and runs at reltol 1e-3, and a sample that stalls runs once more at 1e-4 |
-| model | gazdel | the Python model on this corner's block runs, made inside the bench through signoff's header and netlist: the clock generator's phase times, the capacitors from .ac, each OTA's DC gain from 0.25 to 0.85 V, its input-referred noise from .noise (an estimate) and its slew and settling in its own integrator network, the first integrator's offset from the drift of x1 over four periods at vin = 0.4 V with the bit alternating, the comparator's threshold from a staircase on the extracted core, and vref and vcm at the end of each phase after each bit at vin = 0.05, 0.5 and 0.75 V on the extracted core under the integrators' load, each with that input's ideal-loop bits; it prints every parameter, the peak SNDR over -10 to -1 dBFS of a coherent tone near 100 Hz in 2^16 samples, the SNDR at -3 dBFS, HD2 to HD5, the ideal loop's SQNR, each term's cost and the usable input range |
+| model | gazdel | the Python model on this corner's block runs, made inside the bench through signoff's header and netlist: the clock generator's phase times, the capacitors from .ac, each OTA's DC gain from 0.25 to 0.85 V, its input-referred noise from .noise (an estimate) and its slew and settling in its own integrator network, the first integrator's offset from the drift of x1 over four periods at vin = 0.4 V with the bit alternating, the comparator's threshold from a staircase of x2 around vcm on the extracted core, vref and vcm at the end of each phase after each bit at vin = 0.05, 0.5 and 0.75 V on the extracted core under the integrators' load, each with that input's ideal-loop bits, and vref's noise density at the DAC from .noise on the extracted core with both DAC loads in phase 2 (an estimate); it prints every parameter, the peak SNDR over -10 to -1 dBFS of a coherent tone near 100 Hz in 2^16 samples, the SNDR at -3 dBFS, HD2 to HD5, the ideal loop's SQNR, each term's cost and the usable input range |
 | startup | gazdel | the bias cell with the loads that it has in the modulator, supply ramped from 0 V in 10 us, against the working state of the same instance |
 | kickback | gazdel | the extracted refcore and refcore_plain side by side, each threshold found by bisection after the opposite decision, then a decision 1 mV past it, with q loaded by the DAC logic |
 | sinc3_flow | gazdel | flow/flow.py: the stock OpenROAD flow on sg13g2_stdcell at 256 kHz with the slow and fast Liberty corners, one thread, then each corner timed alone on the routed design with the flow's SPEF and a 5% derate (setup and hold slack), and the detailed router's violation count |

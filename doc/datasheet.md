@@ -163,7 +163,7 @@ with the sensor's own.
 
 ## Supply current
 
-At tt (1.2 V, 27 C), with the modulator converting 0.5 V, averaged over eight periods (make currents of 2026-12-24,
+At tt (1.2 V, 27 C), with the modulator converting 0.5 V, averaged over eight periods (make currents of 2026-12-25,
 extracted). The bias cell's figure includes the three 100 nA currents that it sources to the others.
 
 | Block | Contents | Current (uA) |
@@ -173,25 +173,25 @@ extracted). The bias cell's figure includes the three 100 nA currents that it so
 | dac | feedback logic and reset drivers | 0.034 |
 | integrator1 | OTA1 with its switches | 2.312 |
 | integrator2 | OTA2 with its switches | 0.496 |
-| refcore | reference generator, comparator and SR latch, with the DAC charge from vref | 1.406 |
-| total | | 5.064 |
+| refcore | reference generator, comparator and SR latch, with the DAC charge from vref | 1.950 |
+| total | | 5.608 |
 
-That is 6.08 uW at 1.2 V, close to the convert bench's 6.07 uW. The charge that C1 samples from vin comes from your
+That is 6.73 uW at 1.2 V, as in the convert bench (6.73 uW). The charge that C1 samples from vin comes from your
 source and is in no row. The decimator's current is not simulated.
 
 ## Area
 
 | Part | Area (um^2) | Basis |
 |---|---|---|
-| refcore, drawn (reference generator and comparator) | 49,003 | Magic layout, signoff run of signoff/refcore.toml |
+| refcore, drawn (reference generator and comparator) | 49,437 | Magic layout, signoff run of signoff/refcore.toml |
 | sinc3, routed (die) | 32,341 | OpenROAD flow, 777 cells, 11,888 um^2 of cell area in a 20,207 um^2 core |
 | bias, clkgen, dac, integrator1, integrator2, not drawn | 8,439, an estimate | see below |
-| total | about 89,800 | |
+| total | about 90,200 | |
 
 The undrawn blocks are estimated from their netlists by `make area` (doc/area_estimate.py, run on 2026-12-25). Each
 is given 1.62 times the area of its capacitors and resistors plus 5 times the gate area of its transistors. The same
-rule gives 49,032 um^2 for refcore against its drawn 49,003 um^2. By block the estimate is bias 958, clkgen 387, dac 19, integrator1 4,650 (OTA1 1,577 of it)
-and integrator2 2,426 um^2. refcore_plain (49,640 um^2) is the kickback reference and is not part of the product.
+rule gives 49,272 um^2 for refcore against its drawn 49,437 um^2. By block the estimate is bias 958, clkgen 387, dac 19, integrator1 4,650 (OTA1 1,577 of it)
+and integrator2 2,426 um^2. refcore_plain (50,075 um^2) is the kickback reference and is not part of the product.
 
 ![Drawn reference core](refcore.png)
 

@@ -29,18 +29,24 @@ maximum step the same staircase gave one clean change each way, 0.05 mV from the
 
 The staircase runs at a 0.5 us period with a 20 ns maximum step (125 ns until 2026-12-25, when it stopped on a time
 step too small at ss_cold under sub-microvolt changes of the deck, as the note on dummy ties and the operating point
-records) and reads x2 and vcm 5 ns before each edge. It reads q
-and qb twice in each evaluation and fails when they disagree, when they hold no logic level, or when either half of the
-staircase changes its decision more than once. All runs were made on 2026-12-24 on refcore extracted with merged
-fingers (build/merged/refcore.spice of commit be8e946), nominal sample.
+records) and reads x2 and vcm 5 ns before each edge. It reads q and qb twice in each evaluation and fails when they
+disagree, when they hold no logic level, or when either half of the staircase changes its decision more than once.
+The runs above were made on 2026-12-24 on refcore extracted with merged fingers (build/merged/refcore.spice of commit
+be8e946), nominal sample.
 
-## A fixed window with mismatch (not mended)
+## A fixed window and a stop at ss_hot
 
-The staircase spans x2 from 549.5 to 552.5 mV, fixed, which holds the nominal threshold at every corner (0.64 to 1.26
-mV above vcm in the .ci/run of commit a2826cc). In make crossings of 2026-12-25 the model bench ran two mismatch
-samples at each of six crossings, and 11 of the 12 stopped with "the rising staircase does not go from 0 to 1 in one
-change". In tt_cold sample 1 the lowest step already lay 1.29 mV above that sample's vcm and every rising decision was
-a one, because vcm and the comparator's offset move by millivolts with mismatch. CI runs the nominal sample only, so
-its figures are not affected. Fix, not yet made: centre the staircase on each run's own vcm, read from an operating
-point before the staircase. The row crossings_note stays on the pending list until then.
+The staircase spanned x2 from 549.5 to 552.5 mV, fixed. In make crossings of 2026-12-25 the model bench ran two
+mismatch samples at each of six crossings, and 11 of the 12 stopped with "the rising staircase does not go from 0 to 1
+in one change", because vcm and the comparator's offset move by millivolts with mismatch (in tt_cold sample 1 the
+lowest step lay 1.29 mV above that sample's vcm). After the reference buffer's mirror was enlarged (the note on the
+reference buffer's flicker noise), the nominal run at ss_hot stopped on a time step too small at 20.5 us with the Sparse solver,
+and with KLU it ran through but every decision was a zero: vcm lay at 551.41 mV, so the top step was 1.09 mV above it,
+under the threshold of 1.25 mV.
 
+The steps now ride on vcm's own level, taken through a 10 us RC filter, from 0.5 mV below it to 2.5 mV above, so that
+vcm's own offset no longer moves the threshold out of the window, and the run takes KLU. On the nominal sample the
+threshold came out at 0.800, 0.650, 1.250 and 1.149 mV at tt, ss_cold, ss_hot and ff_hot, against 0.782, 0.644, none
+and 1.059 mV with the fixed window (runs of comparator_threshold on the extracted core of the enlarged mirror,
+2026-12-25). The comparator's own offset with mismatch can still move the threshold out of the window; the pending
+row crossings_note keeps that until make crossings runs again.
