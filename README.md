@@ -30,7 +30,7 @@ sequence, the usable input range and every figure with its limit, corner and sou
 ## Results
 
 All figures below come from one run of `.ci/run` (`signoff run` whole on both configurations) on a fresh clone of
-commit a2826cc on 2026-12-25, pinned to two cores, except where a row names another run. The circuits, benches and
+commit ad97199 on 2026-12-25, pinned to two cores, except where a row names another run. The circuits, benches and
 model here are the same as in that commit. In the Source column, "extracted core" means that the bench simulates
 refcore (and refcore_plain) as the netlist extracted from its layout, with each device's fingers merged, "schematic"
 that every cell in the bench is a schematic, and "model" that the figure comes from the Python model on that bench's
@@ -41,72 +41,77 @@ The full list of open rows is signoff/pending, which CI prints.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | Ones-density, 0.5 V DC | 0.605 to 0.645 | 0.6250 | 0.6250 | 0.6250 | 0.6250 | convert | extracted core |
-| Model's ones-density, same input, reset and periods | none | 0.6211 | 0.6211 | 0.6211 | 0.6250 | convert | model |
-| Density error, model against transistors | 0.01 | 0.0039 | 0.0039 | 0.0039 | 0.0000 | convert | model, extracted core |
-| Supply power (uW) | 8 at tt | 6.07 | 4.44 | 5.33 | 9.52 | convert | extracted core |
-| x1 at the end of each phase (V) | none | 0.542 to 0.677 | 0.533 to 0.677 | 0.535 to 0.675 | 0.549 to 0.684 | convert | extracted core |
-| x1 peaks (V) | none | 0.289 to 0.799 | 0.281 to 0.783 | 0.291 to 0.783 | 0.306 to 0.818 | convert | extracted core |
-| x2 at the end of each phase (V) | none | 0.520 to 0.592 | 0.518 to 0.592 | 0.518 to 0.593 | 0.517 to 0.591 | convert | extracted core |
-| x2 peaks (V) | none | 0.474 to 0.614 | 0.474 to 0.617 | 0.475 to 0.617 | 0.472 to 0.610 | convert | extracted core |
-| Peak SNDR in 1 kHz, tone near 100 Hz, -10 to -1 dBFS (dB) | 70 (stretch 80) | 72.18 | 72.91 | 70.86 | 70.47 | model | model, extracted core |
-| SNDR at -3 dBFS, tone near 100 Hz (dB) | none | 70.46 | 71.62 | 68.89 | 68.80 | model | model, extracted core |
-| HD2 and HD3 at the peak (dBc) | none | -89.3, -84.1 | -92.8, -81.9 | -84.3, -85.7 | -81.6, -83.7 | model | model, extracted core |
-| HD2 and HD3 at -3 dBFS (dBc) | none | -85.7, -88.5 | -89.0, -88.5 | -82.8, -87.7 | -81.9, -87.1 | model | model, extracted core |
+| Model's ones-density, same input, reset and periods | none | 0.6211 | 0.6211 | 0.6250 | 0.6211 | convert | model |
+| Density error, model against transistors | 0.01 | 0.0039 | 0.0039 | 0.0000 | 0.0039 | convert | model, extracted core |
+| Supply power (uW) | 8 at tt | 6.73 | 5.09 | 5.93 | 10.22 | convert | extracted core |
+| x1 at the end of each phase (V) | none | 0.543 to 0.672 | 0.534 to 0.677 | 0.541 to 0.682 | 0.553 to 0.691 | convert | extracted core |
+| x1 peaks (V) | none | 0.290 to 0.794 | 0.282 to 0.783 | 0.297 to 0.790 | 0.310 to 0.825 | convert | extracted core |
+| x2 at the end of each phase (V) | none | 0.520 to 0.591 | 0.519 to 0.592 | 0.522 to 0.594 | 0.518 to 0.592 | convert | extracted core |
+| x2 peaks (V) | none | 0.474 to 0.614 | 0.475 to 0.617 | 0.475 to 0.617 | 0.472 to 0.609 | convert | extracted core |
+| Peak SNDR in 1 kHz, tone near 100 Hz, -10 to -1 dBFS (dB) | 70 (stretch 80) | 72.01 | 73.16 | 70.65 | 70.36 | model | model, extracted core |
+| SNDR at -3 dBFS, tone near 100 Hz (dB) | none | 70.55 | 71.91 | 69.28 | 68.92 | model | model, extracted core |
+| HD2 and HD3 at the peak (dBc) | none | -89.9, -84.8 | -92.0, -82.1 | -86.6, -87.3 | -82.4, -84.4 | model | model, extracted core |
+| HD2 and HD3 at -3 dBFS (dBc) | none | -86.5, -88.9 | -89.0, -88.5 | -84.3, -88.0 | -82.3, -87.0 | model | model, extracted core |
 | Ideal loop's peak SQNR, every term off (dB) | none | 83.72 | 83.82 | 83.93 | 85.27 | model | model |
-| Usable DC input range (mV) | none | 15 to 785 | 15 to 785 | 15 to 790 | 20 to 785 | model | model, extracted core |
+| Usable DC input range (mV) | none | 15 to 785 | 15 to 785 | 10 to 790 | 20 to 785 | model | model, extracted core |
 | OTA1 DC gain at 0.55 V (dB) | none | 60.6 | 63.1 | 57.8 | 57.0 | model | schematic |
 | OTA1 gain drop from 0.35 to 0.75 V (dB) | none | 1.20 | 1.61 | 2.21 | 3.29 | model | schematic |
 | OTA1 input noise 1 Hz to 1 kHz, estimate (uV rms) | none | 61.6 | 53.4 | 74.5 | 72.9 | model | schematic |
-| Comparator threshold against vcm (mV) | none | 0.844 | 0.638 | 1.260 | 1.143 | model | extracted core |
-| vref one-level shift at 0.05, 0.5, 0.75 V (uV) | none | 3.1, 3.4, 2.1 | 2.5, -0.4, 1.4 | -36.9, -15.0, -5.2 | -50.8, 8.3, 5.1 | model | extracted core |
-| Worst vcm residue after a zero at 0.05 V (mV) | none | 0.083 | 0.064 | 0.283 | 0.159 | model | extracted core |
-| First integrator offset, nominal (mV) | 1 (own row) | +0.189 | +0.277 | +0.137 | -0.225 | model | schematic |
+| vref noise at the DAC, 1 Hz to 1 kHz, estimate (uV rms) | 30 (own row) | 21.0 | 19.1 | 26.5 | 23.5 | model | extracted core |
+| Comparator threshold against vcm (mV) | none | 0.800 | 0.650 | 1.250 | 1.149 | model | extracted core |
+| vref one-level shift at 0.05, 0.5, 0.75 V (uV) | none | 1.9, 2.2, 2.2 | 2.2, 2.4, 2.5 | -57.9, -29.8, -11.2 | -58.1, 2.7, 3.0 | model | extracted core |
+| Worst vcm residue after a zero at 0.05 V (mV) | none | 0.097 | 0.071 | 0.235 | 0.163 | model | extracted core |
+| First integrator offset, nominal (mV) | 1 (own row) | +0.190 | +0.277 | +0.137 | -0.224 | model | schematic |
 | OTA1 phase margin (deg) | 55 | 69.7 | 73.1 | 72.4 | 66.7 | ota_loop | schematic |
 | OTA2 phase margin (deg) | 55 | 70.2 | 71.6 | 70.7 | 64.9 | ota_loop | schematic |
 | OTA1 loop gain at 100 Hz (dB) | 50 (own row) | 60.5 | 63.1 | 57.5 | 56.3 | ota_loop | schematic |
 | OTA2 loop gain at 100 Hz (dB) | 45 (own row) | 57.7 | 62.6 | 54.2 | 50.9 | ota_loop | schematic |
-| Reference buffer phase margin (deg) | 55 | 70.1 | 74.1 | 82.3 | 65.0 | refgen_loop | schematic |
+| Reference buffer phase margin (deg) | 55 | 73.6 | 77.5 | 83.2 | 68.2 | refgen_loop | schematic |
 | vcm follower phase margin (deg) | 55 | 63.1 | 65.1 | 71.4 | 64.5 | refgen_loop | schematic |
-| vref error, worst of 12 samples (%) | 1 | 0.37 | 0.40 | 0.43 | 0.42 | refgen | extracted core |
-| vcm error, worst of 12 samples (%) | 2 | 1.01 | 0.97 | 1.16 | 1.00 | refgen | extracted core |
-| vcm residue at 0.5 V, worst of 12 samples (mV) | 0.2 (own row) | 0.065 | 0.089 | 0.197 | 0.152 | refgen | extracted core |
-| vref move per pC at 0.5 V, worst of 12 samples (mV/pC) | none | 0.035 | 0.092 | 0.303 | 1.778 | refgen | extracted core |
-| Bias t90 after a 10 us ramp (us) | 20 | 5.33 | 7.61 | 5.54 | 3.35 | startup | schematic |
+| vref error, worst of 12 samples (%) | 1 | 0.42 | 0.39 | 0.42 | 0.57 | refgen | extracted core |
+| vcm error, worst of 12 samples (%) | 2 | 1.00 | 1.01 | 0.97 | 1.02 | refgen | extracted core |
+| vcm residue at 0.5 V, worst of 12 samples (mV) | 0.2 (own row) | 0.070 | 0.118 | 0.149 | 0.144 | refgen | extracted core |
+| vref move per pC at 0.5 V, worst of 12 samples (mV/pC) | none | 0.029 | 0.025 | 0.384 | 1.712 | refgen | extracted core |
+| Bias t90 after a 10 us ramp (us) | 20 | 5.33 | 7.62 | 5.54 | 3.35 | startup | schematic |
 | Kickback ratio, low-kickback over plain | 0.5 | 0.257 | 0.248 | 0.229 | 0.263 | kickback | extracted core |
 | Kick on vcm, low-kickback and plain (mV) | none | 0.044, 0.171 | 0.027, 0.107 | 0.034, 0.150 | 0.069, 0.263 | kickback | extracted core |
 | Comparator decision after the opposite one (ns) | 20 (own row) | 1.19 | 3.14 | 2.11 | 0.79 | kickback | extracted core |
-| CPU time of convert, transistor run and model runs (s) | 480, a design target, for the transistor run | 659 + 105 | 733 + 102 | 834 + 105 | 1026 + 101 | convert | extracted core |
-| CPU time of the model bench (s) | none | 178 | 196 | 202 | 189 | model |  |
-| CPU time of the refgen bench, 12 samples (s) | none | 543 | 545 | 560 | 486 | refgen | extracted core |
+| CPU time of convert, transistor run and model runs (s) | 480, a design target, for the transistor run | 1468 + 166 | 1530 + 201 | 1556 + 169 | 1902 + 168 | convert | extracted core |
+| CPU time of the model bench (s) | none | 257 | 254 | 221 | 232 | model |  |
+| CPU time of the refgen bench, 12 samples (s) | none | 787 | 762 | 716 | 744 | refgen | extracted core |
 
 Power has its limit at tt only; the other corners are printed for the record. The model's figures rest on estimates
-where they say so: the OTA noise comes from .noise, since ngspice has no periodic noise analysis. The model bench
-also prints what each term costs the peak SNDR, as the mean of four noise realizations with the term off against all
-on: OTA noise costs 5.9 to 8.4 dB, and every other term less than 0.5 dB at every corner (a negative cost is a
-difference within the spread of 0.17 to 0.42 dB). So the OTAs' gain curves, their slew and settling, and vref's
-one-level shift across the input range (its change across the range is 1.4, 3.0, 31.7 and 59.1 uV at tt, ss_cold,
-ss_hot and ff_hot) are no longer design targets on the pending list. The peak SNDR holds its 70 dB at every corner,
-with 0.47 dB to spare at ff_hot; the 80 dB stretch row is printed as unmet. At ff_hot convert stopped once on a time
-step too small and ran again with denser breakpoints (the note on the convert time step). The drawn core alone, in
-signoff/refcore.toml at tt, gives a vref error of 0.037% and a vcm error of 0.094% with ib from a bench source. The
-run used 7,988 CPU s in 4,489 s of wall time, within its budget of 9,000 CPU s (the note on CI time). Both
-configurations ended with SIGNOFF PASS, and each planted fault was caught: the OTA cascode-bias fault by the peak
-SNDR at ff_hot (69.31 dB), the decimator's narrow comb by its bench, the bias start-up fault by the bias_startup
-row, and the drawn core's early divider ground by LVS.
+where they say so: the OTAs' noise and vref's noise at the DAC come from .noise, since ngspice has no periodic noise
+analysis. The model bench also prints what each term costs the peak SNDR, as the mean of four noise realizations with
+the term off against all on: OTA noise costs 5.6 to 8.1 dB, vref's noise 0.42 to 0.65 dB, vcm's levels and residue
+0.39 to 0.63 dB, and every other term less than 0.32 dB at every corner (a negative cost is a difference within the
+spread of 0.13 to 0.63 dB). The OTAs' gain curves, their slew and settling, and vref's one-level shift across the
+input range (its change across the range is 0.3, 0.3, 46.7 and 61.2 uV at tt, ss_cold, ss_hot and ff_hot) are not
+design targets on the pending list. The peak SNDR holds its 70 dB at every corner, with 0.36 dB to spare at ff_hot;
+the 80 dB stretch row is printed as unmet. At ff_hot convert stopped once on a time step too small and ran again with
+denser breakpoints (the note on the convert time step). The drawn core alone, in signoff/refcore.toml at tt, gives a
+vref error of 0.066% and a vcm error of 0.124% with ib from a bench source. The run used 13,230 CPU s in
+7,286 s of wall time, over its budget of 9,000 CPU s and the 120-minute limit, on a slower machine than the last CI's: convert at tt took
+1468 CPU s against 659 s, and the buffer change leaves its time points unchanged in a like-for-like run here (the note
+on CI time; pending row ci_cpu). Both
+configurations ended with SIGNOFF PASS, and each planted fault was caught: the OTA cascode-bias fault by the peak SNDR at
+ff_hot (69.25 dB), the decimator's narrow comb by its bench, the bias start-up fault by the bias_startup row, and
+the drawn core's early divider ground by LVS.
 
 Still open and printed by CI with their figures: OTA1's in-band noise against the plan's budget (ota1_noise), the vcm
 residue at the low end of the input (vcm_residue_low_input), the spread of vref and vcm over mismatch against the
 plan's tighter targets (refgen_accuracy), the OTAs' currents against their budgets (ota_current), the first
-integrator's offset with mismatch (integrator1_offset_mismatch), convert's CPU time (convert_cpu), the follower's
-pMOS row dummies in the drawn core (reference_dummies) and the corner-crossings note (crossings_note).
+integrator's offset with mismatch (integrator1_offset_mismatch), convert's CPU time (convert_cpu), CI's total CPU
+time on this session's machine (ci_cpu), the follower's pMOS row dummies in the drawn core (reference_dummies) and
+the corner-crossings note (crossings_note).
 
 Two notes record runs outside CI. The note on the input range, written by `make range`, gives the exact ones-density
 at 50 and 750 mV at tt and ss_hot, with the model's density equal to it in all four runs. The note on corner
-crossings, written by `make crossings` on 2026-12-25 on the circuits and benches of commit a2826cc, gives each
-block's shortest bench at six corners between the four above. Every row held at all six, the peak SNDR with 70.09 dB
-at ss_hot_high. The model bench stopped in 11 of its 12 mismatch samples, because its comparator staircase is fixed
-at 549.5 to 552.5 mV while vcm and the comparator's offset move by millivolts with mismatch (crossings_note on the
-pending list).
+crossings, written by `make crossings` on 2026-12-25 on the circuits and benches of commit 8d33fa8, gives each
+block's shortest bench at six corners between the four above. Every row held at all six, the peak SNDR with 70.06 dB
+at ss_hot_high. The model bench stopped in 10 of its 12 mismatch samples, because the comparator's own offset with
+mismatch moves its threshold out of the staircase, which spans 0.5 mV below vcm to 2.5 mV above (crossings_note on
+the pending list).
 
 ## Getting started
 
@@ -225,12 +230,12 @@ The matching is drawn as follows:
   latch outputs.
 
 Every port is labelled on metal in the top cell. The figures below come from `signoff run signoff/refcore.toml` in
-the `.ci/run` of commit a2826cc on 2026-12-25. Netgen counts each port as a device.
+the `.ci/run` of commit ad97199 on 2026-12-25. Netgen counts each port as a device.
 
 | Cell | Area (um^2) | Wiring capacitance (fF) | DRC (KLayout deck) | LVS (Magic extraction against the schematic) |
 |---|---|---|---|---|
-| refcore | 49,003 | 590 | no violation | 59 devices, 10 of them ports, and 30 nets match |
-| refcore_plain | 49,640 | 599 | no violation | 60 devices, 10 of them ports, and 29 nets match |
+| refcore | 49,437 | 599 | no violation | 59 devices, 10 of them ports, and 30 nets match |
+| refcore_plain | 50,075 | 609 | no violation | 60 devices, 10 of them ports, and 29 nets match |
 
 ## Verification
 

@@ -99,3 +99,12 @@ denser breakpoints, so its figure holds two runs. A two-core run of commit 16f10
 its model bench when the dummy ties were ready, gave convert 580, 606, 657 and 779 CPU s,
 so one run's CPU time varies by a tenth or more between such runs.
 
+
+The `.ci/run` of commit ad97199 on 2026-12-25 ran the same way on a slower machine. It printed 13,230 CPU s and
+7,286 s of wall time, over the budget of 9,000 CPU s and the 120-minute limit, and exited with status 0 (pending
+row ci_cpu). convert's transistor run took 1468, 1530, 1556 and 1902 CPU s at tt, ss_cold, ss_hot and
+ff_hot, the refgen bench 787, 762, 716 and 744 s, and the model bench 257, 254, 221 and 232 s. The enlarged reference
+buffer of that commit is not the cause. On the same machine, 250 us of the tt convert deck with the reference core
+before and after the change took 34,369 and 34,325 time points and 282 and 307 CPU s, each run alone on a core while
+the CI run held two others. convert at tt spent 8.8 ms of CPU time a time point here (1468 s over 166,665 points).
+If the run of commit a2826cc had as many points, as the 250 us comparison suggests, its 659 s make about 4 ms a point.

@@ -11,7 +11,7 @@ Each figure below names its source. "Extracted" means a transistor run in which 
 generator and comparator) is the netlist extracted from its layout and every other block is its schematic.
 "Schematic" means that every block in the run is its schematic. "Model" means the Python model of the loop, whose
 parameters come from block runs at the same corner (on the extracted core where the block is in it). Unless a figure
-names another run, it comes from the `.ci/run` of commit a2826cc on 2026-12-25.
+names another run, it comes from the `.ci/run` of commit ad97199 on 2026-12-25.
 
 ## Ports
 
@@ -49,7 +49,7 @@ reset state of the filter and must be discarded.
 ## Power-up
 
 1. Ramp vdd. The benches ramp it from 0 V in 10 us.
-2. Hold rst high. The bias cell reaches 90% of its final current within 7.61 us of the ramp's start at every corner
+2. Hold rst high. The bias cell reaches 90% of its final current within 7.62 us of the ramp's start at every corner
    (limit 20 us, schematic), and the reference generator then charges its decoupling.
 3. Release rst in phase 1 (clk high), at least 40 us after vdd passes 1.08 V. The benches release it a quarter
    period after a rising edge of clk. Hold the decimator's rst_n low until then as well.
@@ -67,16 +67,16 @@ ss_hot (the note on the input range), and all four runs gave the ideal ones-dens
 |---|---|---|
 | tt | 15 to 785 | 0.0625 and 0.9375, exact |
 | ss_cold | 15 to 785 | not run |
-| ss_hot | 15 to 790 | 0.0625 and 0.9375, exact |
+| ss_hot | 10 to 790 | 0.0625 and 0.9375, exact |
 | ff_hot | 20 to 785 | not run |
 
 So you can count on 20 to 785 mV at every corner. The sensor's front end should keep its output inside that span.
 The plot below shows the model's ones-density error, referred to the input, against a DC input over the range at
-tt and at ff_hot, the corner with the lowest peak SNDR. At tt the error falls from +0.39 mV at 15 mV to -0.33 mV at
-785 mV, an offset with a small gain error, and at ff_hot it lies between +0.08 and +0.53 mV, rising with the input.
-Over the usable range it stays within -0.33 and +0.53 mV at both corners, under 0.07% of the 800 mV span. A
+tt and at ff_hot, the corner with the lowest peak SNDR. At tt the error falls from +0.37 mV at 15 mV to -0.56 mV at
+785 mV, an offset with a small gain error, and at ff_hot it lies between +0.02 and +0.15 mV over the usable range.
+Over the usable range it stays within -0.56 and +0.37 mV at both corners, under 0.07% of the 800 mV span. A
 one-point calibration removes its offset together with that of the next section, and a two-point calibration its
-gain error as well. The plot comes from make plots on the model parameters of the CI run above.
+gain error as well. The plot comes from make plots on the model parameters of the model bench runs of commit ad97199 (signoff sim, 2026-12-25).
 
 ![DC error of the model's ones-density](density_error.png)
 
@@ -89,31 +89,32 @@ rows that say so.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | Ones-density, 0.5 V DC, 256 periods after 32 | 0.605 to 0.645 | 0.6250 | 0.6250 | 0.6250 | 0.6250 | extracted |
-| Model's ones-density, same input, reset and periods | none | 0.6211 | 0.6211 | 0.6211 | 0.6250 | model |
-| Density error, model against transistors | 0.01 | 0.0039 | 0.0039 | 0.0039 | 0.0000 | model, extracted |
-| Supply power during conversion (uW) | 8 at tt | 6.07 | 4.44 | 5.33 | 9.52 | extracted |
-| Peak SNDR in 1 kHz, tone near 100 Hz, -10 to -1 dBFS (dB) | 70 | 72.18 | 72.91 | 70.86 | 70.47 | model |
-| Peak SNDR, stretch, tone near 100 Hz (dB) | 80, printed only | 72.18 | 72.91 | 70.86 | 70.47 | model |
-| SNDR at -3 dBFS, tone near 100 Hz (dB) | none | 70.46 | 71.62 | 68.89 | 68.80 | model |
-| HD2 and HD3 at the peak (dBc) | none | -89.3, -84.1 | -92.8, -81.9 | -84.3, -85.7 | -81.6, -83.7 | model |
-| HD2 and HD3 at -3 dBFS (dBc) | none | -85.7, -88.5 | -89.0, -88.5 | -82.8, -87.7 | -81.9, -87.1 | model |
+| Model's ones-density, same input, reset and periods | none | 0.6211 | 0.6211 | 0.6250 | 0.6211 | model |
+| Density error, model against transistors | 0.01 | 0.0039 | 0.0039 | 0.0000 | 0.0039 | model, extracted |
+| Supply power during conversion (uW) | 8 at tt | 6.73 | 5.09 | 5.93 | 10.22 | extracted |
+| Peak SNDR in 1 kHz, tone near 100 Hz, -10 to -1 dBFS (dB) | 70 | 72.01 | 73.16 | 70.65 | 70.36 | model |
+| Peak SNDR, stretch, tone near 100 Hz (dB) | 80, printed only | 72.01 | 73.16 | 70.65 | 70.36 | model |
+| SNDR at -3 dBFS, tone near 100 Hz (dB) | none | 70.55 | 71.91 | 69.28 | 68.92 | model |
+| HD2 and HD3 at the peak (dBc) | none | -89.9, -84.8 | -92.0, -82.1 | -86.6, -87.3 | -82.4, -84.4 | model |
+| HD2 and HD3 at -3 dBFS (dBc) | none | -86.5, -88.9 | -89.0, -88.5 | -84.3, -88.0 | -82.3, -87.0 | model |
 | Ideal loop's peak SQNR, every term off (dB) | none | 83.72 | 83.82 | 83.93 | 85.27 | model |
 | OTA1 input noise from 1 Hz to 1 kHz, estimate (uV rms) | none | 61.6 | 53.4 | 74.5 | 72.9 | schematic, .noise |
-| First integrator's input offset, nominal (mV) | 1 | +0.189 | +0.277 | +0.137 | -0.225 | schematic |
-| Comparator threshold against vcm (mV) | none | 0.844 | 0.638 | 1.260 | 1.143 | extracted |
-| vref's one-level shift at 0.05, 0.5 and 0.75 V (uV) | none | 3.1, 3.4, 2.1 | 2.5, -0.4, 1.4 | -36.9, -15.0, -5.2 | -50.8, 8.3, 5.1 | extracted |
-| Worst vcm residue after a zero at 0.05 V (mV) | none | 0.083 | 0.064 | 0.283 | 0.159 | extracted |
-| vcm residue at 0.5 V, worst of 12 mismatch samples (mV) | 0.2 | 0.065 | 0.089 | 0.197 | 0.152 | extracted |
-| vref error, worst of 12 mismatch samples (%) | 1 | 0.37 | 0.40 | 0.43 | 0.42 | extracted |
-| vcm error, worst of 12 mismatch samples (%) | 2 | 1.01 | 0.97 | 1.16 | 1.00 | extracted |
+| vref noise at the DAC from 1 Hz to 1 kHz, estimate (uV rms) | 30 | 21.0 | 19.1 | 26.5 | 23.5 | extracted, .noise |
+| First integrator's input offset, nominal (mV) | 1 | +0.190 | +0.277 | +0.137 | -0.224 | schematic |
+| Comparator threshold against vcm (mV) | none | 0.800 | 0.650 | 1.250 | 1.149 | extracted |
+| vref's one-level shift at 0.05, 0.5 and 0.75 V (uV) | none | 1.9, 2.2, 2.2 | 2.2, 2.4, 2.5 | -57.9, -29.8, -11.2 | -58.1, 2.7, 3.0 | extracted |
+| Worst vcm residue after a zero at 0.05 V (mV) | none | 0.097 | 0.071 | 0.235 | 0.163 | extracted |
+| vcm residue at 0.5 V, worst of 12 mismatch samples (mV) | 0.2 | 0.070 | 0.118 | 0.149 | 0.144 | extracted |
+| vref error, worst of 12 mismatch samples (%) | 1 | 0.42 | 0.39 | 0.42 | 0.57 | extracted |
+| vcm error, worst of 12 mismatch samples (%) | 2 | 1.00 | 1.01 | 0.97 | 1.02 | extracted |
 | OTA1 phase margin in its integrator (deg) | 55 | 69.7 | 73.1 | 72.4 | 66.7 | schematic |
 | OTA2 phase margin in its integrator (deg) | 55 | 70.2 | 71.6 | 70.7 | 64.9 | schematic |
 | OTA1 loop gain at 100 Hz (dB) | 50 | 60.5 | 63.1 | 57.5 | 56.3 | schematic |
 | OTA2 loop gain at 100 Hz (dB) | 45 | 57.7 | 62.6 | 54.2 | 50.9 | schematic |
-| Reference buffer phase margin (deg) | 55 | 70.1 | 74.1 | 82.3 | 65.0 | schematic |
+| Reference buffer phase margin (deg) | 55 | 73.6 | 77.5 | 83.2 | 68.2 | schematic |
 | vcm follower phase margin (deg) | 55 | 63.1 | 65.1 | 71.4 | 64.5 | schematic |
-| Bias current at 90% after a 10 us supply ramp (us) | 20 | 5.33 | 7.61 | 5.54 | 3.35 | schematic |
-| Bias current settled against its working state (%) | 10 | 0.00002 | 0.00002 | 0.00002 | 0.00005 | schematic |
+| Bias current at 90% after a 10 us supply ramp (us) | 20 | 5.33 | 7.62 | 5.54 | 3.35 | schematic |
+| Bias current settled against its working state (%) | 10 | 0.00001 | 0.00001 | 0.00003 | 0.00003 | schematic |
 | Kickback on vcm, low-kickback over plain StrongArm | 0.5 | 0.257 | 0.248 | 0.229 | 0.263 | extracted |
 | Comparator decision 1 mV past its threshold (ns) | 20 | 1.19 | 3.14 | 2.11 | 0.79 | extracted |
 
@@ -128,10 +129,11 @@ The decimator's rows have no corner, since they are RTL runs and a flow that tim
 | Hold slack at the slow and fast corners (ns) | 0 or more | 0.366, 0.152 | routed, OpenROAD |
 | Routing violations | 0 | 0 | routed, OpenROAD |
 
-The SNDR rows rest on one estimate. The OTAs' noise comes from .noise, because ngspice has no periodic noise
-analysis. The model also prints what each of its terms costs the peak SNDR. OTA noise costs 5.9 to 8.4 dB, and
-every other term less than 0.5 dB at every corner. The peak SNDR holds its 70 dB limit at every corner, with 0.47 dB
-to spare at ff_hot. The 80 dB stretch row is printed and not met. These figures are for a tone near 100 Hz. A tone
+The SNDR rows rest on estimates of noise. The OTAs' noise comes from .noise, because ngspice has no periodic noise
+analysis, and so does vref's noise at the DAC. The model also prints what each of its terms costs the peak SNDR.
+OTA noise costs 5.6 to 8.1 dB, vref's noise 0.42 to 0.65 dB, vcm's levels and residue 0.39 to 0.63 dB, and every
+other term less than 0.32 dB at every corner. The peak SNDR holds its 70 dB limit at every corner, with 0.36 dB to
+spare at ff_hot. The 80 dB stretch row is printed and not met. These figures are for a tone near 100 Hz. A tone
 of a few hundred hertz overloads the loop at a lower amplitude, and its peak SNDR is lower, below 70 dB at ff_hot on
 the model.
 
@@ -214,12 +216,12 @@ These items are open. Each is on the pending list that CI prints, with its reaso
 
 | Item | State |
 |---|---|
-| Peak SNDR stretch row (80 dB) | printed and not met, 70.47 to 72.91 dB |
-| OTA1 noise | 53 to 75 uV rms in band against a budget of about 16 uV, so the OTA noise costs 5.9 to 8.4 dB of the SNDR. The folding sources M13 and M14 give most of it, and their redesign waits with the offset's. |
+| Peak SNDR stretch row (80 dB) | printed and not met, 70.36 to 73.16 dB |
+| OTA1 noise | 53 to 75 uV rms in band against a budget of about 16 uV, so the OTA noise costs 5.6 to 8.1 dB of the SNDR. The folding sources M13 and M14 give most of it, and their redesign waits with the offset's. |
 | Offset with mismatch | 2.89 mV sigma at tt, untrimmed (see Offset with mismatch) |
-| vcm residue at the low input | 0.283 mV after a zero at 50 mV at ss_hot, over its 0.2 mV target. The model shows it costing 0.49 dB at most. |
-| Reference level spread | vref within 0.43% and vcm within 1.16% over 12 mismatch samples, inside the rows (1% and 2%) but over the plan's 0.3% and 0.5% |
+| vcm residue at the low input | 0.235 mV after a zero at 50 mV at ss_hot, over its 0.2 mV target. The model shows vcm's levels and residue costing 0.63 dB at most. |
+| Reference level spread | vref within 0.57% and vcm within 1.02% over 12 mismatch samples, inside the rows (1% and 2%) but over the plan's 0.3% and 0.5% |
 | OTA currents | OTA1 2.33 uA and OTA2 0.50 uA at tt, over the plan's budgets of 1.6 and 0.3 uA. The power row holds. |
 | Row dummies in the drawn core | The vcm follower's pMOS end dummies sit on dc2 and ga, because they cannot be cut from their rows' poly bands within the poly spacing. Each adds one 0.3 by 1 um finger of gate against the 8.4 um of M13 on ga. |
-| Corner crossings | make crossings (2026-12-25) ran each block's shortest bench at six crossings of the corners' supply, temperature and passives. Every row held on the nominal run, the peak SNDR with 70.09 dB at ss_hot_high. The model bench ran 1 of its 12 mismatch samples, because its comparator staircase is fixed in x2 and the threshold with mismatch falls outside it. |
-| Simulation time | One convert corner's transistor run takes 659 to 1026 CPU s against the plan's 480 s. CI's total of 7,988 CPU s is within its 9,000 s budget. |
+| Corner crossings | make crossings (2026-12-25) ran each block's shortest bench at six crossings of the corners' supply, temperature and passives. Every row held on the nominal run, the peak SNDR with 70.06 dB at ss_hot_high. The model bench ran 2 of its 12 mismatch samples, because the comparator's own offset with mismatch moves its threshold out of the staircase, which spans 0.5 mV below vcm to 2.5 mV above. Of the two, ss_hot_high sample 2 gave a peak SNDR of 69.61 dB with a first-integrator offset of -1.91 mV. |
+| Simulation time | One convert corner's transistor run took 1,468 to 1,902 CPU s in CI on this machine against the plan's 480 s, and CI's total was 13,230 CPU s, over its 9,000 s budget on that machine (the note on CI time). |

@@ -33,12 +33,12 @@ one finger per device, the last two as drawn:
 The drawn core follows: the mirror's ten fingers are 3 by 2 um, the halves of M2 are 3 um, and the follower moves
 right of the pass device. DRC and LVS pass on both drawn cells.
 
-With the fix the model bench gives 20.96, 19.11, 26.46 and 23.5 uV at tt, ss_cold, ss_hot and ff_hot, and the peak
-SNDR holds 70 dB at every corner (signoff sim of the model bench on 2026-12-25, extracted core; the CI figures are in
-the README).
+With the fix the model bench gives 20.96, 19.11, 26.46 and 23.5 uV at tt, ss_cold, ss_hot and ff_hot, a term cost of
+0.42, 0.49, 0.65 and 0.45 dB, and a peak SNDR of 72.01, 73.16, 70.65 and 70.36 dB (the .ci/run of commit ad97199 on
+2026-12-25, extracted core).
 
 The refgen bench's worst vref error over 12 mismatch samples on the extracted core rose at ff_hot from 0.416% to
-0.565% (the figures of the refgen_accuracy row on the pending list), although the buffer's random offset falls with
+0.565% (the .ci/runs of commits a2826cc and ad97199), although the buffer's random offset falls with
 the larger mirror. The extracted netlist lists its devices in another order after the layout change, so each sample
 draws another mismatch. On the schematic with the drawn fingers, where the order stays and only the sizes change, the
 same 12 seeds give a worst vref error of 0.419% before and 0.376% after at tt and 0.320% before and 0.252% after at
