@@ -50,7 +50,7 @@ C {lab_pin.sym} 580 -380 0 0 {name=l21 lab=dr1}
 C {lab_pin.sym} 620 -410 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 620 -350 0 1 {name=l23 lab=dr1}
 C {lab_pin.sym} 620 -380 0 1 {name=l24 lab=vdd}
-T {12u/2u in four fingers: its gate area sets vref flicker, 0.5 mV sigma} 670 -390 0 0 0.2 0.2 {}
+T {12u/2u in four fingers: its gate area sets vref flicker, about 0.5 mV sigma by area} 670 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -220 0 0 {name=M7 l=2u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -220 0 0 {name=l25 lab=dr1}
 C {lab_pin.sym} 620 -250 0 1 {name=l26 lab=vdd}

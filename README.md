@@ -105,8 +105,9 @@ integrator's offset with mismatch (integrator1_offset_mismatch), convert's CPU t
 time on this session's machine (ci_cpu), the follower's pMOS row dummies in the drawn core (reference_dummies) and
 the corner-crossings note (crossings_note).
 
-Two notes record runs outside CI. The note on the input range, written by `make range`, gives the exact ones-density
-at 50 and 750 mV at tt and ss_hot, with the model's density equal to it in all four runs. The note on corner
+Two notes record runs outside CI. The note on the input range, written by `make range` on 2026-12-24 on the reference
+buffer before its mirror was enlarged and not run since, gives the exact ones-density at 50 and 750 mV at tt and
+ss_hot, with the model's density equal to it in all four runs. The note on corner
 crossings, written by `make crossings` on 2026-12-25 on the circuits and benches of commit 8d33fa8, gives each
 block's shortest bench at six corners between the four above. Every row held at all six, the peak SNDR with 70.06 dB
 at ss_hot_high. The model bench stopped in 10 of its 12 mismatch samples, because the comparator's own offset with

@@ -61,7 +61,8 @@ reset state of the filter and must be discarded.
 A second-order single-bit loop overloads near the ends of its range, because the feedback levels equal the ends of
 the input range. The usable DC input range, over which the model's loop stays stable and both integrators stay
 inside the OTAs' swing, is given at each corner below. make range ran the transistors at 50 and 750 mV at tt and
-ss_hot (the note on the input range), and all four runs gave the ideal ones-density exactly.
+ss_hot (the note on the input range, 2026-12-24, on the reference buffer before its mirror was enlarged, not run
+since), and all four runs gave the ideal ones-density exactly.
 
 | Corner | Usable DC input (mV) | Ones-density at 50 and 750 mV, transistors |
 |---|---|---|

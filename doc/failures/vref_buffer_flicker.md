@@ -31,7 +31,10 @@ one finger per device, the last two as drawn:
 | 12 / 2 in four fingers | 6 in two | 22.0 | 68.2 | chosen, as drawn |
 
 The drawn core follows: the mirror's ten fingers are 3 by 2 um, the halves of M2 are 3 um, and the follower moves
-right of the pass device. DRC and LVS pass on both drawn cells.
+right of the pass device. DRC and LVS pass on both drawn cells. LVS compares total widths only, so the schematic's
+one-finger M2, M6 and M7 had run at other currents than the drawn fingers; the input pair M4 and M5 is still one
+8 um finger in the schematic against four 2 um fingers drawn, and the other devices were not compared finger by
+finger.
 
 With the fix the model bench gives 20.96, 19.11, 26.46 and 23.5 uV at tt, ss_cold, ss_hot and ff_hot, a term cost of
 0.42, 0.49, 0.65 and 0.45 dB, and a peak SNDR of 72.01, 73.16, 70.65 and 70.36 dB (the .ci/run of commit ad97199 on
